@@ -1,0 +1,94 @@
+"""IHP SG13G2 layers, the rule values the generators draw to, and current-density limits."""
+
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+
+# LAYERS (number, datatype)
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+PIN_DATATYPE = 2
+LABEL_DATATYPE = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+METAL_LAYER = dict(zip(METALS, [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]))
+
+# Via between METALS[i] and METALS[i + 1]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+VIA_LAYER = dict(zip(VIAS, [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]))
+
+# RULES (um), from the kit's layout rules
+GRID = 0.005
+METAL_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
+               "TopMetal1": 1.64, "TopMetal2": 2.00}
+METAL_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+               "TopMetal1": 1.64, "TopMetal2": 2.00}
+WIDE_METAL_SPACE = 0.60  # Metal1 to Metal5 wider than 10 um (M1.f, Mn.f)
+
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.90}
+# Arrays of more than three rows and columns need the wider array spacing (V1.b1, Vn.b1)
+VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 0.42, "TopVia2": 1.06}
+# Enclosure by the metal below and the metal above; Metal1 to Metal5 take the endcap value on every side
+VIA_ENCLOSURE = {"Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05),
+                 "Via4": (0.05, 0.05), "TopVia1": (0.10, 0.42), "TopVia2": (0.50, 0.50)}
+
+# CURRENT-DENSITY LIMITS of the process specification (DC)
+# TopMetal2 has no figure of its own there, so it is held to TopMetal1's, the thinner of the two.
+CURRENT_PER_WIDTH_MA_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
+                           "TopMetal1": 15.0, "TopMetal2": 15.0}
+CURRENT_PER_VIA_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# DEVICES
+HBT_DEVICES = {"npn13G2": "npn13G2", "npn13G2v": "npn13G2V"}  # model name: PCell name
+HBT_NX = (1, 4)
+HBT_COUNT = (1, 16)
+HBT_LE_UM = {"npn13G2": (0.9, 0.9), "npn13G2v": (1.0, 5.0)}
+HBT_WE_UM = {"npn13G2": 0.07, "npn13G2v": 0.12}
+
+MIM_UNIT_UM = (5.0, 30.0)
+MIM_UNITS = (1, 16)
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+
+
+class KitError(ValueError):
+    pass
+
+
+def kit_root(name=KIT):
+    """Folder of the named kit under PDK_ROOT; an unknown or missing kit is an error."""
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; akelay draws for {KIT}")
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / name
+    if not (root / "libs.tech" / "klayout").is_dir():
+        raise KitError(f"kit {name} not found under {pdk_root}")
+    return root
+
+
+def on_grid(value):
+    return abs(round(value / GRID) * GRID - value) < 1e-9
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)

@@ -1,0 +1,56 @@
+"""Closed ring of substrate taps (ptap1) and Metal1 around a cell."""
+
+from .. import kit, pcell
+from ..cell import Cell, CellError
+
+KINDS = ("ptap",)
+JOIN = 0.2  # tap diffusion drawn between the PCell pieces at the corners, so their contacts stay apart
+
+
+def draw_ring(cell, inner, width=1.0, kind="ptap"):
+    """Draw a ring of WIDTH um whose inside edge is the box INNER; returns its outer box."""
+    if kind not in KINDS:
+        raise CellError(f"ring kind {kind!r} is not built; choose one of {', '.join(KINDS)}")
+    if not kit.on_grid(width) or width < 0.3:
+        raise CellError(f"ring width {width} um must be on the {kit.GRID} um grid and 0.3 um or more")
+    (ix0, iy0), (ix1, iy1) = inner
+    ox0, oy0, ox1, oy1 = (kit.snap(v) for v in (ix0 - width, iy0 - width, ix1 + width, iy1 + width))
+    sides = [((ox0, oy0), (ox1, iy0)), ((ox0, iy1), (ox1, oy1)),
+             ((ox0, iy0), (ix0, iy1)), ((ix1, iy0), (ox1, iy1))]
+    for number, ((x0, y0), (x1, y1)) in enumerate(sides):
+        if number < 2:
+            piece = ((x0, y0), (x1, y1))
+        else:
+            piece = ((x0, y0 + JOIN), (x1, y1 - JOIN))
+        (px0, py0), (px1, py1) = piece
+        tap = pcell.load("ptap1", {"w": f"{kit.snap(px1 - px0):g}u", "l": f"{kit.snap(py1 - py0):g}u"})
+        cell.instance_layout(tap, (px0, py0))
+        cell.rect(kit.ACTIV, ((x0, y0), (x1, y1)))
+        cell.rect(kit.PSD, ((x0 - 0.03, y0 - 0.03), (x1 + 0.03, y1 + 0.03)))
+        cell.rect(kit.METAL1, ((x0, y0), (x1, y1)))
+    return ((ox0, oy0), (ox1, oy1))
+
+
+def guard_ring(around, kind="ptap", width=1.0, margin=1.0, net=None, name=None):
+    """A new cell holding AROUND (a Cell) and a ring MARGIN um outside its outline.
+
+    The ring's net is NET, or else the one port of AROUND that has no pin (its substrate).
+    """
+    if kind not in KINDS:
+        raise CellError(f"ring kind {kind!r} is not built; choose one of {', '.join(KINDS)}")
+    if margin < 0.5 or not kit.on_grid(margin):
+        raise CellError(f"ring margin {margin} um must be on the {kit.GRID} um grid and 0.5 um or more")
+    if net is None:
+        loose = sorted(around.unpinned)
+        net = loose[0] if len(loose) == 1 else "GND"
+    ports = list(around.ports) + ([net] if net not in around.ports else [])
+    cell = Cell(name or f"{around.name}_ring", ports)
+    cell.instance("0", around, around.ports)
+    for pin in around.pins:
+        cell.pin(pin["name"], pin["metal"], pin["box"])
+    (x0, y0), (x1, y1) = around.bbox()
+    inner = ((kit.snap(x0 - margin), kit.snap(y0 - margin)), (kit.snap(x1 + margin), kit.snap(y1 + margin)))
+    (ox0, oy0), (ox1, oy1) = draw_ring(cell, inner, width, kind)
+    cell.pin(net, "Metal1", ((ox0, oy0), (ox1, inner[0][1])))
+    cell.ring = {"inner": inner, "width": width, "net": net}
+    return cell
