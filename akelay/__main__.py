@@ -76,7 +76,10 @@ def main(argv=None):
             inner = read(args.around)
             made = guard_ring(inner, kind=args.kind, width=args.width, margin=args.margin, net=args.net)
             out = args.out or f"{args.around}_ring"
-        generator = "python -m akelay " + " ".join(sys.argv[1:] if argv is None else argv)
+        words = list(sys.argv[1:] if argv is None else argv)
+        if "--out" in words:
+            del words[words.index("--out"):words.index("--out") + 2]
+        generator = "python -m akelay " + " ".join(words)
         for path in made.write(out, generator=generator):
             print(path)
     except (CellError, StrapError, PCellError, kit.KitError) as error:
