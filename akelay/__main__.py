@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 from . import kit
@@ -11,8 +12,11 @@ from .route import StrapError
 
 
 def grid_length(text):
-    value = float(text)
-    if not kit.on_grid(value):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a length in um") from None
+    if not math.isfinite(value) or not kit.on_grid(value):
         raise argparse.ArgumentTypeError(f"{text} um is off the {kit.GRID} um grid")
     return value
 

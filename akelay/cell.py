@@ -145,9 +145,14 @@ def read(stem):
     try:
         info = json.loads(paths[2].read_text())
         name, ports, pins = info["cell"], info["ports"], info["pins"]
-    except (ValueError, KeyError) as error:
+        if not (isinstance(name, str) and isinstance(ports, list) and isinstance(pins, list)):
+            raise ValueError("cell, ports and pins have the wrong types")
+    except (ValueError, KeyError, TypeError) as error:
         raise CellError(f"{paths[2]} is not a pin file: {error}") from None
-    library = gdstk.read_gds(str(paths[0]))
+    try:
+        library = gdstk.read_gds(str(paths[0]))
+    except (OSError, RuntimeError) as error:
+        raise CellError(f"{paths[0]} is not a readable GDS file: {error}") from None
     cells = {cell.name: cell for cell in library.cells}
     if name not in cells:
         raise CellError(f"{paths[0]} has no cell {name}")

@@ -1,5 +1,6 @@
 """IHP SG13G2 layers, the rule values the generators draw to, and current-density limits."""
 
+import math
 import os
 from pathlib import Path
 
@@ -50,11 +51,12 @@ VIA_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 
 VIA_ENCLOSURE = {"Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05),
                  "Via4": (0.05, 0.05), "TopVia1": (0.10, 0.42), "TopVia2": (0.50, 0.50)}
 
-# CURRENT-DENSITY LIMITS of the process specification (DC)
-# TopMetal2 has no figure of its own there, so it is held to TopMetal1's, the thinner of the two.
+# CURRENT-DENSITY LIMITS, DC, from the process specification (Section 2.15, 11 years at 105 C)
+# Narrow Metal1 to Metal5 lines may carry a fixed current that is above width times density,
+# so holding every width to the density is on the safe side.
 CURRENT_PER_WIDTH_MA_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
-                           "TopMetal1": 15.0, "TopMetal2": 15.0}
-CURRENT_PER_VIA_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+                           "TopMetal1": 15.0, "TopMetal2": 16.0}
+CURRENT_PER_VIA_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 
 # DEVICES
 HBT_DEVICES = {"npn13G2": "npn13G2", "npn13G2v": "npn13G2V"}  # model name: PCell name
@@ -87,6 +89,8 @@ def kit_root(name=KIT):
 
 
 def on_grid(value):
+    if not math.isfinite(value):
+        return False
     return abs(round(value / GRID) * GRID - value) < 1e-9
 
 

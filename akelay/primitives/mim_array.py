@@ -21,7 +21,8 @@ def mim_array(units=16, unit=30.0, columns=None, name=None):
         raise CellError(f"unit {unit!r} um is outside {kit.MIM_UNIT_UM[0]} to {kit.MIM_UNIT_UM[1]} um")
     if not kit.on_grid(unit):
         raise CellError(f"unit {unit} um is off the {kit.GRID} um grid")
-    columns = columns or math.ceil(math.sqrt(units))
+    if columns is None:
+        columns = math.ceil(math.sqrt(units))
     if not isinstance(columns, int) or not 1 <= columns <= units:
         raise CellError(f"columns {columns!r} must lie between 1 and the number of units")
     rows = math.ceil(units / columns)

@@ -1,0 +1,230 @@
+Design review of the PA core
+============================
+
+The PA core is the 2.44 GHz npn13G2v cascode of Power Amplifiers, Section 16.8,
+built in IHP SG13G2 with an on-chip bias generator in place of the ideal bias
+sources. The design review read the plan in three parts: ordinary operation,
+limits and mode changes, and budgets. Cases were worked on the schematic with
+the kit's models and self-heating on, and the numbers below come from those
+runs. Every fix has gone into the plan, and no limit of the specification was
+eased.
+
+The last column names what covers each finding in this project. Most of it is
+not built yet. Where a binding row of the specification will carry the check,
+that row is listed as pending (for example ``pa:spec:pout``). Stretch rows are
+printed by signoff and gate nothing, so they are not listed.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - At bs (-40 C, hbt bcs, VPA 2.1 V) the cascode with le 2.5 um gives
+       7.96 to 8.13 dBm at rated drive and reaches +9.5 dBm at no drive. The
+       knee rises to about 1 V, and hbt typ at -40 C also gives 8.0 dBm, so
+       the cause is temperature and not the model corner. ``pae`` then has no
+       value, and ``q1_one_instance`` cannot turn a passing ``pout`` into a
+       failing one.
+     - Keep four instances of Nx 4 and take le = 5 um (11.0 to 11.4 dBm at
+       -40 C on the schematic). The network, replica ratio, S11 and straps are
+       redone for it.
+     - In place: ``pa_core`` draws Q1 and Q2 with le = 5 um. Not built yet:
+       ``pa_tran`` at bs at the three carriers on the extracted core (pending
+       row ``pa:spec:pout``), and the slow-cold and 0 C crossings outside CI.
+   * - R2
+     - blocker
+     - CIN = 5 pF (-j13 ohm) and C1 = 20 pF (-j3.3 ohm) sit in series with RT.
+       S11 is -9.70 dB at ws, -9.24 dB with cap bcs and hbt wcs at -40 C and
+       -8.96 dB at 85 C, before any pad or routing capacitance.
+     - CIN of 20 pF or more. RT returns to VT with 60 to 80 pF, or VT is
+       driven by its own follower. The extracted RFIN capacitance is budgeted
+       and the target is -11 dB.
+     - Not built yet. ``pa_sp`` ``s11_db`` at typ, ws, bs and the
+       passive-against-HBT crossings (pending row ``pa:spec:s11``).
+   * - R3
+     - blocker
+     - With ideal bias, mu exceeds 1 by only 1.8e-5 at 0.2 GHz. With VB2
+       behind 12.5 ohm and C2 = 20 pF, mu is 0.99995 at 0.355 GHz (typ) and
+       0.99989 at 0.56 GHz (bs), and stays below 1 up to 0.89 GHz. A 2 ohm
+       buffer or C2 = 200 pF does not clear bs, and the uncompensated replica
+       loop takes mu to 0.99934.
+     - Deliberate low-frequency loss in the core (a few kilohm from RFOUT to
+       VPA, or an RC at B1 that is resistive at 0.2 GHz and negligible at f0),
+       a series damping resistor on C2, and a target ``mu_min`` of 1.001 or
+       more.
+     - Not built yet. ``pa_sp`` ``mu_min`` with the bias generator inside, at
+       typ, ws and bs, printing the frequency of the minimum (pending row
+       ``pa:spec:mu``).
+   * - R4
+     - blocker
+     - The VB1 replica loop (replica collector, follower, C1 on VB1) has about
+       60 dB of DC gain and two low poles. It crosses over at 0.25 to 0.52 GHz
+       with 4 to 10 degrees of phase margin at every corner, and a 300 uA step
+       of base current rings at 390 MHz with a Q near 12. No planned bench
+       would have seen it.
+     - C1 is taken out of the loop. The follower drives the replica base
+       directly and RT returns to VT. The loop is compensated at the replica
+       collector for 45 degrees or more.
+     - Not built yet. New binding row ``vb1_step`` (overshoot 20 % or less)
+       from ``bias_step`` at every corner (pending row
+       ``pa:spec:vb1_step``).
+   * - R5
+     - blocker
+     - An open-loop class-AB follower pair moves VB2 by 121 to 406 mV for a
+       load from 2 mA sunk to 2 mA sourced. Meeting 50 mV takes about 8 mA of
+       idle current, which drops PAE at +9.5 dBm to 15.6 %. The buffer must
+       also source Q2's DC base current (1.7 mA at ws rated drive, 3.3 mA at
+       full drive).
+     - An OTA closes the loop around a class-AB output. The nmos follower has
+       its drain on VPA, the pull-down sinks 2 mA or more, idle current is
+       0.5 mA or less, and every pmos sits in its own nwell.
+     - Not built yet. ``bias_load`` ``vb2_shift_mv`` at every corner and
+       crossing (pending row ``pa:spec:vb2_sink``), the new binding row
+       ``vb2_step`` (pending row ``pa:spec:vb2_step``), and VB2 printed by
+       ``pa_tran`` at full drive.
+   * - R6
+     - major
+     - Each ``pa_tran`` drive point starts from the quiescent point and runs
+       60 periods (24.6 ns). With a loop compensated enough for R4, VB1 is
+       still 60 to 157 mV low in the spectrum window, so every ``pa_tran``
+       row would measure a bias transient.
+     - The drive is stepped in one transient per corner and carrier, about
+       six levels. Each step is held until VB1, VB2 and the mean VPA current
+       settle within 0.5 %, and the spectrum is taken there. A step that does
+       not settle fails the run. Case 1 of the second review tightens this
+       rule.
+     - Not built yet. A post-script test with a drifting bias that must
+       fail, and one comparison of 60-period and settled figures at typ.
+   * - R7
+     - major
+     - At full drive Q1 draws 24 to 29 mA DC against 20 mA of ICMAX for
+       4.8 um2 of emitter, 47 % over at ws. Straps sized from ICMAX times area
+       (TopMetal1 1.33 um, 50 vias per level, 15 TopVia1) fall short by the
+       same amount. RT carries 8.3 mA RMS at ws full drive and needs 7 um or
+       more of rppd width.
+     - Straps, vias and RT are sized from the worst-corner currents that
+       ``pa_tran`` prints (DC for electromigration, RMS for heating), with
+       margin. The full-drive DC current against ICMAX times area is printed
+       as the stretch row ``ic_full``.
+     - In part. ``pa_core`` sizes the straps of Q1's emitter and of Q2's
+       collector path for 50 mA. pytest checks strap sizing at and just past
+       each limit (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
+       15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per
+       TopVia1, 10 mA per TopVia2). Not built yet:
+       the strap check fed with the ``pa_tran`` currents, RT, and the stretch
+       row ``ic_full``, which signoff prints without gating.
+   * - R8
+     - minor
+     - The model's current does not scale with emitter area. A 1:40 replica
+       by area behaves as 1:31 to 1:34, so 142 uA sets 4.4 mA in Q1 instead
+       of 5.67 mA.
+     - The mirror ratio and IREF are taken from simulation.
+     - Not built yet. ``bias_dc`` ``iq1_ma`` within 5 % of the design value at
+       27 C.
+   * - R9
+     - major
+     - PAE counts VDD33. At +9.5 dBm the PA draws about 26 mW from VPA, so
+       25 % PAE leaves about 7.5 mW (2.3 mA) for the rail, and the planned
+       IREF branches and base currents already take 0.8 mA.
+     - The rail budget is 2 mA or less at typ. Q2's base current comes from
+       VPA.
+     - Not built yet. ``idd33_ma`` printed beside ``pae`` (the stretch row
+       ``idd33`` and the pending row ``pa:spec:pae``).
+   * - R10
+     - minor
+     - Where no drive reaches +9.5 dBm, a post script that falls back to the
+       highest drive would let ``pae`` pass for the wrong reason.
+     - No ``pae_pct`` is printed then, so the row fails.
+     - Not built yet. A post-script test whose Pout peaks at 9.4 dBm.
+   * - R11
+     - minor
+     - With self-heating on, an AC loop gain of the replica has an inverted
+       sign below the thermal pole (gm 4.22 mS at 1 kHz against 5.2 mS from a
+       DC sweep). This can hide instability or invent it.
+     - Loop stability is judged from transient steps. Where an AC loop gain
+       is shown, it is compared once with a hand calculation below the
+       thermal pole.
+     - Not built yet. ``bias_step`` (pending rows ``pa:spec:vb1_step`` and
+       ``pa:spec:vb2_step``).
+   * - R12
+     - major
+     - CI would make about 260 ``pa_tran`` transients (9 runs and 8 samples
+       per bench, plus the re-run of ``spec:pout`` for ``q1_one_instance``).
+       At 11.7 s per 60-period extracted transient that is 25 minutes on two
+       workers, and R6 makes each run longer.
+     - The time per period of the first extracted transient is recorded, and
+       the number of drive steps is sized so that ``make test`` ends within
+       60 minutes on 2 cores.
+     - In part. A 60-period transient of the RC-extracted ``pa_core`` at
+       2.44 GHz is timed, and its seconds per period are recorded in
+       ``doc/``. Not built yet: ``pa_tran`` and the sizing of its drive
+       steps.
+
+Second review
+-------------
+
+A second reading of the plan, filed as an issue, found four more cases.
+Nothing in it was simulated. Cases 1 to 3 tighten the fixes of R6, R4 and R5,
+and case 4 concerns the start-up of the bias generator.
+
+None of the benches involved exists yet, so in this issue every case has the
+same resolution. The rule goes into the description of the bench, and the case
+goes into the reason of the pending row that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 16 12
+
+   * - Case
+     - Failing case
+     - Rule
+     - Pending row
+     - Resolution
+   * - 1
+     - The ``pa_tran`` settling test accepts drifting steps. Two adjacent
+       10-period windows at 2.44 GHz are only 4.1 ns apart. With a bias or
+       thermal time constant of 100 ns, 0.5 % between windows leaves 12 % of
+       the change still to come. The 0.5 % test on VB1 is 4 mV of 0.85 V,
+       about 17 % of Q1's current at 4 %/mV, and VT is not watched at all.
+     - Windows are compared at least three of the slowest bias or thermal
+       time constants apart, measured in one long run per corner. VT is
+       watched too, and VT and VB1 may change by at most 0.1 mV.
+     - ``pa:spec:pout``, ``pa:spec:pae``
+     - Not built yet.
+   * - 2
+     - The overshoot percentage of ``vb2_step`` and ``vb1_step`` has no
+       defined base. Against the settled change a well-damped loop reads
+       thousands of per cent. Against VB2 itself a nearly undamped loop
+       passes.
+     - Overshoot is the first swing past the settled value divided by the
+       largest initial deviation from that settled value, for both rows. The
+       script is tested on a well-damped and on a ringing waveform.
+     - ``pa:spec:vb1_step``, ``pa:spec:vb2_step``
+     - Not built yet.
+   * - 3
+     - The ``vb1_step`` load step on VT is applied outside the replica loop.
+       A second follower, or an isolating resistor with C1, hides the
+       ringing of the loop.
+     - ``bias_step`` also applies a current step at VB1 and a small one at
+       the replica's collector, measures VB1 as well as VT, and reports the
+       worst as ``vb1_overshoot_pct``.
+     - ``pa:spec:vb1_step``
+     - Not built yet.
+   * - 4
+     - ``bias_start`` only ramps VDD33 in 10 us. That ramp can start the
+       bandgap through its gate capacitance even with a dead start-up branch,
+       while a 10 ms board ramp couples only nA.
+     - A 10 ms ramp and a dip of VDD33 to near zero with recovery are added
+       at every corner. The settled current furthest from 100 % is reported
+       as ``iq_settled_pct``.
+     - ``pa:spec:bias_start``
+     - Not built yet.

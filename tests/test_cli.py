@@ -1,0 +1,147 @@
+import json
+import re
+
+import gdstk
+import pytest
+
+from akelay import kit
+from conftest import akelay_cli, file_set
+
+HBT = ["cell", "hbt_array", "--nx", "1", "--count", "1", "--le", "1", "--current", "2"]
+MIM = ["cell", "mim_array", "--units", "1", "--unit", "5"]
+
+
+def files_under(folder):
+    return {path for path in folder.rglob("*") if path.is_file()}
+
+
+def check_file_set(stem, ports):
+    gds, spice, pins = file_set(stem)
+    for path in (gds, spice, pins):
+        assert path.is_file(), f"{path.name} was not written"
+    name = stem.name
+
+    text = spice.read_text()
+    assert re.search(rf"^\.subckt {name} {' '.join(ports)}\s*$", text, re.M), text
+    assert re.search(rf"^\.ends {name}\s*$", text, re.M), text
+
+    info = json.loads(pins.read_text())
+    assert info["cell"] == name
+    assert info["ports"] == ports
+    pinned = {pin["name"] for pin in info["pins"]}
+    assert pinned == set(ports) - set(info["unpinned"])
+
+    tops = gdstk.read_gds(str(gds)).top_level()
+    assert [top.name for top in tops] == [name]
+    labels = {label.text for label in tops[0].labels if label.texttype == kit.LABEL_DATATYPE}
+    pin_layers = {(polygon.layer, polygon.datatype) for polygon in tops[0].polygons
+                  if polygon.datatype == kit.PIN_DATATYPE}
+    assert labels == pinned
+    assert pin_layers == {(kit.METAL_LAYER[pin["metal"]][0], kit.PIN_DATATYPE) for pin in info["pins"]}
+    return info
+
+
+# GOOD CASES
+@pytest.fixture(scope="module")
+def hbt_stem(tmp_path_factory):
+    stem = tmp_path_factory.mktemp("cells") / "q"
+    run = akelay_cli(*HBT, "--out", stem)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == [str(path) for path in file_set(stem)]
+    return stem
+
+
+def test_hbt_array(hbt_stem):
+    info = check_file_set(hbt_stem, ["C", "B", "E", "SUB"])
+    assert info["unpinned"] == ["SUB"]
+    assert "XQ1 C B E SUB npn13G2v Nx=1 le=1e-6" in hbt_stem.with_suffix(".spice").read_text()
+
+
+def test_mim_array(tmp_path):
+    stem = tmp_path / "c"
+    run = akelay_cli(*MIM, "--out", stem)
+    assert run.returncode == 0, run.stderr
+    check_file_set(stem, ["PLUS", "MINUS"])
+    assert "XC1 PLUS MINUS cap_cmim w=5e-6 l=5e-6" in stem.with_suffix(".spice").read_text()
+
+
+def test_guard_ring(hbt_stem):
+    run = akelay_cli("cell", "guard_ring", "--around", hbt_stem, "--kind", "ptap")
+    assert run.returncode == 0, run.stderr
+    stem = hbt_stem.with_name("q_ring")
+    info = check_file_set(stem, ["C", "B", "E", "SUB"])
+    assert info["unpinned"] == []
+    spice = stem.with_suffix(".spice").read_text()
+    assert re.search(r"^\.subckt q C B E SUB\s*$", spice, re.M)
+    assert re.search(r"^X0 C B E SUB q\s*$", spice, re.M)
+
+
+# BAD INPUT
+# Each must exit 2 with a message naming the bad value, and must leave no file behind.
+def check_refused(folder, args, named):
+    before = files_under(folder)
+    run = akelay_cli(*args)
+    assert run.returncode == 2, f"exit {run.returncode}: {run.stderr}"
+    assert named in run.stderr, run.stderr
+    assert "Traceback" not in run.stderr, run.stderr
+    assert files_under(folder) == before
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--device", "npn99"], "npn99"),
+    (["--nx", "0"], "nx 0"),
+    (["--nx", "5"], "nx 5"),
+    (["--count", "0"], "count 0"),
+    (["--count", "17"], "count 17"),
+    (["--le", "4.1234"], "4.1234"),
+    (["--le", "inf"], "inf"),
+    (["--current", "-5"], "-5"),
+    (["--current", "nan"], "nan"),
+])
+def test_hbt_array_refuses(tmp_path, options, named):
+    check_refused(tmp_path, ["cell", "hbt_array", *options, "--out", tmp_path / "q"], named)
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--units", "0"], "units 0"),
+    (["--units", "17"], "units 17"),
+    (["--unit", "10.0031"], "10.0031"),
+])
+def test_mim_array_refuses(tmp_path, options, named):
+    check_refused(tmp_path, ["cell", "mim_array", *options, "--out", tmp_path / "c"], named)
+
+
+def test_bad_cell_name(tmp_path):
+    check_refused(tmp_path, [*MIM, "--out", tmp_path / "1c"], "1c")
+
+
+def test_unknown_kit(tmp_path):
+    check_refused(tmp_path, ["--kit", "nokit", *MIM, "--out", tmp_path / "c"], "nokit")
+
+
+def test_kit_not_installed(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    check_refused(tmp_path, [*MIM, "--out", tmp_path / "c"], str(tmp_path / "pdk"))
+
+
+def test_guard_ring_refuses_unbuilt_kind(small_cell_stem):
+    check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--kind", "ntap",
+                                           "--out", small_cell_stem.with_name("ring")], "ntap")
+
+
+def test_guard_ring_refuses_missing_around(tmp_path):
+    stem = tmp_path / "absent"
+    check_refused(tmp_path, ["cell", "guard_ring", "--around", stem, "--out", tmp_path / "ring"], str(stem))
+
+
+@pytest.mark.parametrize("suffix, text", [
+    (".gds", "not a layout\n"),
+    (".spice", "* no subcircuit here\n"),
+    (".pins.json", "{\"cell\": "),
+    (".pins.json", "[]\n"),
+])
+def test_guard_ring_refuses_garbled_around(small_cell_stem, suffix, text):
+    garbled = small_cell_stem.with_suffix(suffix)
+    garbled.write_text(text)
+    check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
+                                           "--out", small_cell_stem.with_name("ring")], garbled.name)
