@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 
 from . import kit
@@ -16,7 +15,7 @@ def grid_length(text):
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text} is not a length in um") from None
-    if not math.isfinite(value) or not kit.on_grid(value):
+    if not kit.on_grid(value):
         raise argparse.ArgumentTypeError(f"{text} um is off the {kit.GRID} um grid")
     return value
 

@@ -35,15 +35,15 @@ def pa_core(name="pa_core"):
     cell.instance("Q1", q1, ["MID", "B1", "GND", "GND"])
     cell.instance("Q2", q2, ["RFOUT", "VB2", "MID", "GND"], at=(0, rise))
 
-    def shifted(box, dy):
+    def moved(box, at):
         (x0, y0), (x1, y1) = box
-        return ((x0, y0 + dy), (x1, y1 + dy))
+        return ((x0 + at[0], y0 + at[1]), (x1 + at[0], y1 + at[1]))
 
     q1_emitter = q1.straps["E"][1]
     q1_base = q1.straps["B"][1]
-    q2_emitter = shifted(q2.straps["E"][1], rise)
-    q2_collector = shifted(q2.straps["C"][1], rise)
-    q2_base = shifted(q2_base, rise)
+    q2_emitter = moved(q2.straps["E"][1], (0, rise))
+    q2_collector = moved(q2.straps["C"][1], (0, rise))
+    q2_base = moved(q2_base, (0, rise))
 
     # MID: one TopMetal1 plate from Q1's collector channel to Q2's emitter strap
     mid = ((q1_collector[0][0], q1_collector[0][1]), (q1_collector[1][0], q2_emitter[1][1]))
@@ -65,10 +65,8 @@ def pa_core(name="pa_core"):
     (dw0, dh0), (dw1, dh1) = c2.bbox()
     c2_at = (kit.snap(rx1 + CAP_SPACING - dw0), kit.snap(ry0 - dh0))
     cell.instance("C2", c2, ["GND", "VB2"], at=c2_at)
-    cpa_top = shifted(((cpa.plates["PLUS"][0][0] + cpa_at[0], cpa.plates["PLUS"][0][1]),
-                       (cpa.plates["PLUS"][1][0] + cpa_at[0], cpa.plates["PLUS"][1][1])), cpa_at[1])
-    c2_top = shifted(((c2.plates["PLUS"][0][0] + c2_at[0], c2.plates["PLUS"][0][1]),
-                      (c2.plates["PLUS"][1][0] + c2_at[0], c2.plates["PLUS"][1][1])), c2_at[1])
+    cpa_top = moved(cpa.plates["PLUS"], cpa_at)
+    c2_top = moved(c2.plates["PLUS"], c2_at)
     c2_bottom_left = c2.plates["MINUS"][0][0] + c2_at[0]
 
     # GND: Q1's emitter strap carried out to both top plates, and the ring tied to it
@@ -93,8 +91,8 @@ def pa_core(name="pa_core"):
 
     # RFOUT and VPA
     cell.pin("RFOUT", "TopMetal2", q2_collector)
-    (mx0, my0), (mx1, my1) = cpa.pins[1]["box"]
-    cell.pin("VPA", "Metal5", ((mx0 + cpa_at[0], my0 + cpa_at[1]), (mx1 + cpa_at[0], my1 + cpa_at[1])))
+    minus = next(pin["box"] for pin in cpa.pins if pin["name"] == "MINUS")
+    cell.pin("VPA", "Metal5", moved(minus, cpa_at))
 
     cell.parts = {"q1": q1, "q2": q2, "c2": c2, "cpa": cpa, "ring": ((rx0, ry0), (rx1, ry1))}
     return cell
