@@ -7,9 +7,9 @@ CONFIG := signoff/pa.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds drc lvs pex unit test clean
+.PHONY: all setup gds current terminals drc lvs pex unit test clean
 
-all: gds
+all: current
 	$(SIGNOFF) run $(CONFIG)
 
 # SET-UP
@@ -29,6 +29,14 @@ $(STAMP): requirements.txt
 gds: $(STAMP)
 	$(PYTHON) -m akelay block pa_core --out build/pa_core
 
+# CURRENT DENSITY of every drawn path; items that may fail stand in signoff/pending
+current: gds
+	$(PYTHON) -m akelay check current build/pa_core --pending signoff/pending
+
+# Series resistance of each HBT terminal out to its port, which extraction leaves out
+terminals: gds
+	$(PYTHON) -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
+
 # SIGN-OFF
 drc lvs pex: gds
 	$(SIGNOFF) run $(CONFIG) --only $@
@@ -38,11 +46,14 @@ unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed even when sign-off fails, and the run's exit status is kept.
+# A missing or unreadable list fails the target, because the open items are then unknown.
 test: unit
-	$(MAKE) --no-print-directory gds
+	$(MAKE) --no-print-directory current
 	@status=0; echo "$(SIGNOFF) run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; \
-	if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	if [ -f signoff/pending ] && cat signoff/pending; then :; else \
+	  echo "make test: signoff/pending is missing or unreadable, so the open items are unknown" >&2; \
+	  [ $$status -ne 0 ] || status=1; fi; \
 	exit $$status
 
 clean:

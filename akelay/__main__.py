@@ -1,8 +1,15 @@
 import argparse
+import json
 import sys
+from pathlib import Path
 
 from . import kit
 from .cell import CellError, read
+from .checks.current import CurrentError
+from .checks.current import largest as largest_currents
+from .checks.report import ReportError
+from .checks.report import check as check_current
+from .checks.report import terminals as terminal_resistance
 from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
@@ -33,7 +40,8 @@ def parser():
     hbt.add_argument("--nx", type=int, default=4)
     hbt.add_argument("--count", type=int, default=4)
     hbt.add_argument("--le", type=grid_length, default=5.0, help="emitter length, um")
-    hbt.add_argument("--current", type=float, default=50.0, help="emitter current of the array, mA")
+    hbt.add_argument("--current", type=float, default=None,
+                     help="emitter current of the array, mA (default: what the devices' own metal carries)")
     hbt.add_argument("--base-current", type=float, default=None, help="base current, mA")
     hbt.add_argument("--emitter-metal", default="TopMetal1")
     hbt.add_argument("--collector-metal", default="TopMetal2")
@@ -54,16 +62,56 @@ def parser():
     ring.add_argument("--net", default=None)
     ring.add_argument("--out", default=None, help="default: STEM_ring")
 
+    check = commands.add_parser("check", help="check a written file set")
+    checks = check.add_subparsers(dest="check", required=True)
+    current = checks.add_parser("current", help="DC current density of every drawn path")
+    current.add_argument("stem", help="STEM of a file set written with current paths")
+    current.add_argument("--pending", default="signoff/pending", help="open items that may fail")
+    terminals = checks.add_parser("terminals", help="series resistance of each device terminal")
+    terminals.add_argument("stem")
+    terminals.add_argument("--json", default=None, help="also write the figures to this file")
+
     block = commands.add_parser("block", help="write one block")
     block.add_argument("block", choices=["pa_core"])
     block.add_argument("--out", required=True)
     return top
 
 
+def _refuse_overloaded(cell):
+    """A cell asked for by hand must carry its current on every level, the PCell's own included."""
+    failed = [result for result in cell.current_report if not result["holds"]]
+    if failed:
+        worst = max(failed, key=lambda result: result["current_ma"] / max(result["capacity_ma"], 1e-12))
+        largest = {terminal: value for terminal, (value, _) in largest_currents(cell.current_report).items()}
+        raise CellError(f"{worst['label']} ({worst['level']}) carries {worst['current_ma']:.3g} mA and holds "
+                        f"{worst['capacity_ma']:.3g} mA; the drawn paths carry at most "
+                        + ", ".join(f"{value:.3g} mA on {terminal}" for terminal, value in sorted(largest.items())))
+
+
+def _check(args):
+    if args.check == "current":
+        lines, verdict = check_current(args.stem, args.pending)
+        print("\n".join(lines))
+        return 1 if verdict == "FAIL" else 0
+    name, devices = terminal_resistance(args.stem)
+    print(f"series resistance of each device terminal of {name} out to its port, ohm")
+    print(f"{'device':10s} {'C':>8s} {'B':>8s} {'E':>8s}")
+    for device in devices:
+        print(f"{device['transistor']} {device['index'] + 1:<7d} {device['C']:8.4f} {device['B']:8.4f} {device['E']:8.4f}")
+    if args.json:
+        words = " ".join(sys.argv[1:]) if sys.argv[1:] else f"check terminals {args.stem}"
+        text = json.dumps({"generator": f"python -m akelay {words}", "devices": devices}, indent=1) + "\n"
+        Path(args.json).write_text(text)
+        print(args.json)
+    return 0
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         kit.kit_root(args.kit)
+        if args.command == "check":
+            return _check(args)
         if args.command == "block":
             from .blocks.pa_core import pa_core
             made, out = pa_core(), args.out
@@ -73,6 +121,7 @@ def main(argv=None):
                              emitter_metal=args.emitter_metal, collector_metal=args.collector_metal,
                              base_metal=args.base_metal)
             out = args.out
+            _refuse_overloaded(made)
         elif args.primitive == "mim_array":
             made, out = mim_array(units=args.units, unit=args.unit, columns=args.columns), args.out
         else:
@@ -85,8 +134,12 @@ def main(argv=None):
         generator = "python -m akelay " + " ".join(words)
         for path in made.write(out, generator=generator):
             print(path)
-    except (CellError, StrapError, PCellError, kit.KitError) as error:
+    except (CellError, StrapError, PCellError, kit.KitError, CurrentError, ReportError) as error:
         print(f"akelay: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"akelay: {where}{error.strerror or error}", file=sys.stderr)
         return 2
     return 0
 

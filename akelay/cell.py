@@ -1,7 +1,10 @@
 """Cell: one gdstk cell with its SPICE subcircuit and pins, written as one file set."""
 
 import json
+import math
+import numbers
 import re
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -21,11 +24,20 @@ class Cell:
             raise CellError(f"cell name {name!r} must be a letter followed by letters, digits or _")
         self.name = name
         self.ports = list(ports)
+        for port in self.ports:
+            if not (isinstance(port, str) and NAME.match(port)):
+                raise CellError(f"{name}: port {port!r} must be a letter followed by letters, digits or _")
+        if len(set(self.ports)) != len(self.ports):
+            raise CellError(f"{name}: ports {' '.join(self.ports)} repeat a name")
         self.layout = gdstk.Cell(name)
         self.lines = []
         self.subcircuits = {}
         self.pins = []
         self.unpinned = set()  # ports joined by the level above, such as the substrate
+        self.paths = []        # current paths of the layout check, see akelay.checks.current
+        self.currents = {}     # mA per terminal that the paths are held to
+        self.required = {}
+        self.series = {}       # wiring of each device terminal out to its port
 
     # NETLIST
     def device(self, line):
@@ -35,9 +47,18 @@ class Cell:
         """Place a child Cell and add its subcircuit call."""
         if len(nets) != len(child.ports):
             raise CellError(f"{name}: {child.name} has {len(child.ports)} ports, got {len(nets)} nets")
+        for net in nets:
+            if not (isinstance(net, str) and NAME.match(net)):
+                raise CellError(f"{name}: net {net!r} must be a letter followed by letters, digits or _")
+        incoming = dict(child.subcircuits)
+        incoming[child.name] = child.subcircuit()
+        if self.name in incoming:
+            raise CellError(f"{self.name} cannot hold a cell of its own name")
+        for cell_name, text in incoming.items():
+            if self.subcircuits.get(cell_name, text) != text:
+                raise CellError(f"{self.name}: two different subcircuits are both named {cell_name}")
         self.layout.add(gdstk.Reference(child.layout, at, rotation=rotation, x_reflection=x_reflection))
-        self.subcircuits.update(child.subcircuits)
-        self.subcircuits[child.name] = child.subcircuit()
+        self.subcircuits.update(incoming)
         self.lines.append(f"X{name} {' '.join(nets)} {child.name}")
 
     def instance_layout(self, layout, at=(0, 0), rotation=0, x_reflection=False):
@@ -66,6 +87,8 @@ class Cell:
         """A port on metal in this cell: a pin shape and a label at its centre."""
         if name not in self.ports:
             raise CellError(f"{self.name}: {name} is not a port")
+        if metal not in kit.METAL_LAYER:
+            raise CellError(f"{self.name}: pin {name} is on {metal!r}, which is not one of {', '.join(kit.METALS)}")
         layer = kit.METAL_LAYER[metal][0]
         self.rect((layer, kit.PIN_DATATYPE), box)
         self.label(name, metal, box)
@@ -93,27 +116,39 @@ class Cell:
     def write(self, stem, generator="akelay"):
         """Write STEM.gds, STEM.spice and STEM.pins.json with the cell named after STEM.
 
-        Nothing is left behind when a file cannot be written.
+        Nothing is left behind when a file cannot be written, and no folder that was made for it.
         """
         stem = Path(stem)
-        if stem.name != self.name:
-            self.rename(stem.name)
+        if not NAME.match(stem.name):
+            raise CellError(f"cell name {stem.name!r} must be a letter followed by letters, digits or _")
+        below = {cell.name for cell in _cells_below(self.layout)} | set(self.subcircuits)
+        if stem.name in below:
+            raise CellError(f"output name {stem.name} is already the name of a cell inside {self.name}")
         missing = set(self.ports) - self.unpinned - {pin["name"] for pin in self.pins}
         if missing:
             raise CellError(f"{self.name}: ports without a pin: {' '.join(sorted(missing))}")
-        stem.parent.mkdir(parents=True, exist_ok=True)
-        paths = [stem.with_suffix(suffix) for suffix in (".gds", ".spice", ".pins.json")]
+        if stem.name != self.name:
+            self.rename(stem.name)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(*_unique_cells(self.layout))
+
+        paths = [stem.with_suffix(suffix) for suffix in (".gds", ".spice", ".pins.json")]
+        folders = [folder for folder in stem.parents if not folder.exists()]
         try:
+            stem.parent.mkdir(parents=True, exist_ok=True)
             library.write_gds(str(paths[0]))
             paths[1].write_text(self.spice(generator))
-            paths[2].write_text(json.dumps({"cell": self.name, "ports": self.ports, "pins": self.pins,
-                                            "unpinned": sorted(self.unpinned)},
-                                           indent=1) + "\n")
+            info = {"cell": self.name, "ports": self.ports, "pins": self.pins, "unpinned": sorted(self.unpinned)}
+            if self.paths:
+                info["current_paths"] = {"currents": self.currents, "required": self.required,
+                                         "items": self.paths, "series": self.series}
+            paths[2].write_text(json.dumps(info, indent=1) + "\n")
         except BaseException:
             for path in paths:
                 path.unlink(missing_ok=True)
+            for folder in folders:
+                if folder.is_dir() and not any(folder.iterdir()):
+                    folder.rmdir()
             raise
         return paths
 
@@ -124,15 +159,93 @@ class Cell:
         self.layout.name = name
 
 
+def default_name(prefix, **parameters):
+    """A legal cell name from PREFIX and the parameters that shape the layout, in key order.
+
+    mim_array gets mim_columns4_unit30_units16. A float is written in full with p for its point
+    and m for a minus sign (2.5 gives 2p5, -0.25 gives m0p25), and any other character that a
+    cell name cannot hold becomes _.
+    """
+    if not (isinstance(prefix, str) and NAME.match(prefix)):
+        raise CellError(f"cell name prefix {prefix!r} must be a letter followed by letters, digits or _")
+    words = [prefix] + [_word(key) + _word(parameters[key]) for key in sorted(parameters)]
+    return "_".join(words)
+
+
+def _word(value):
+    if isinstance(value, numbers.Integral) and not isinstance(value, bool):
+        text = str(int(value))
+    elif isinstance(value, numbers.Real) and not isinstance(value, bool):
+        text = repr(float(value))
+        if text.endswith(".0"):
+            text = text[:-2]
+    else:
+        text = str(value)
+    text = text.replace("-", "m").replace(".", "p").replace("+", "")
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
 def _unique_cells(top):
-    """The top cell and its dependencies, one object per name (a cell read twice is the same cell)."""
+    """The top cell and its dependencies, one object per name.
+
+    Two cells of one name must hold the same content, as the GDS file will (a PCell file read twice);
+    otherwise the file would show one of them in both places.
+    """
     first = {top.name: top}
-    for cell in top.dependencies(True):
-        first.setdefault(cell.name, cell)
+    for cell in _cells_below(top):
+        kept = first.setdefault(cell.name, cell)
+        if kept is not cell and _content(kept) != _content(cell):
+            raise CellError(f"two different layouts are both named {cell.name}")
     for cell in first.values():
         for reference in cell.references:
             reference.cell = first[reference.cell.name]
     return list(first.values())
+
+
+def _cells_below(top):
+    """Every cell object under TOP. gdstk's own dependencies() keeps only one cell of each name."""
+    found, seen, stack = [], {id(top)}, [top]
+    while stack:
+        for reference in getattr(stack.pop(), "references", []):
+            child = reference.cell
+            if isinstance(child, str) or id(child) in seen:
+                continue
+            seen.add(id(child))
+            found.append(child)
+            stack.append(child)
+    return found
+
+
+def _content(cell):
+    """A cell's own shapes, labels and references as written to GDS and read back, in sorted order.
+
+    The cell is passed through a file because gdstk rounds to the 1 nm database unit in its own way,
+    and a cell drawn here must compare equal to the same cell read from a file.
+    """
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    called = {reference.cell_name for reference in cell.references} - {cell.name}
+    library.add(*(gdstk.Cell(name) for name in sorted(called)))
+    with tempfile.TemporaryDirectory(prefix="akelay_cell_") as folder:
+        path = Path(folder) / "cell.gds"
+        library.write_gds(str(path))
+        copy = next(item for item in gdstk.read_gds(str(path)).cells if item.name == cell.name)
+
+    def grid(points):
+        return tuple((round(x * 1000), round(y * 1000)) for x, y in points)
+
+    def offsets(item):
+        return grid(item.repetition.get_offsets()) if item.repetition.size else ()
+
+    polygons = sorted((polygon.layer, polygon.datatype, grid(polygon.points))
+                      for polygon in copy.get_polygons(depth=0))
+    labels = sorted((label.text, label.layer, label.texttype, grid([label.origin]), round(label.rotation, 9),
+                     round(label.magnification, 9), label.x_reflection, str(label.anchor), offsets(label))
+                    for label in copy.labels)
+    references = sorted((reference.cell_name, grid([reference.origin]), round(reference.rotation, 9),
+                         round(reference.magnification, 9), reference.x_reflection, offsets(reference))
+                        for reference in copy.references)
+    return polygons, labels, references
 
 
 def read(stem):
@@ -143,10 +256,15 @@ def read(stem):
         if not path.exists():
             raise CellError(f"{path} is missing")
     try:
-        info = json.loads(paths[2].read_text())
+        info = json.loads(_text(paths[2]))
         name, ports, pins = info["cell"], info["ports"], info["pins"]
-        if not (isinstance(name, str) and isinstance(ports, list) and isinstance(pins, list)):
-            raise ValueError("cell, ports and pins have the wrong types")
+        unpinned = info.get("unpinned", [])
+        if not (isinstance(name, str) and isinstance(ports, list) and isinstance(pins, list)
+                and isinstance(unpinned, list)):
+            raise ValueError("cell, ports, pins and unpinned have the wrong types")
+        if not NAME.match(name):
+            raise ValueError(f"cell {name!r} must be a letter followed by letters, digits or _")
+        _check_pins(ports, pins, unpinned)
     except (ValueError, KeyError, TypeError) as error:
         raise CellError(f"{paths[2]} is not a pin file: {error}") from None
     try:
@@ -156,10 +274,18 @@ def read(stem):
     cells = {cell.name: cell for cell in library.cells}
     if name not in cells:
         raise CellError(f"{paths[0]} has no cell {name}")
-    text = paths[1].read_text()
+    try:
+        text = _text(paths[1])
+    except ValueError as error:
+        raise CellError(f"{paths[1]} is not a netlist: {error}") from None
     blocks = re.findall(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, flags=re.M | re.S | re.I)
     if name not in blocks:
         raise CellError(f"{paths[1]} has no subcircuit {name}")
+    header = re.search(rf"^\.subckt[ \t]+{re.escape(name)}((?:[ \t][^\n]*)?)$", text, flags=re.M | re.I)
+    listed = header.group(1).split() if header else []
+    if listed != ports:
+        raise CellError(f"{paths[1]}: subcircuit {name} has ports {' '.join(listed)!r}, "
+                        f"but {paths[2].name} lists {' '.join(ports)!r}")
     cell = Cell(name, ports)
     cell.layout = cells[name]
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, flags=re.M | re.S | re.I):
@@ -169,5 +295,51 @@ def read(stem):
         else:
             cell.subcircuits[match.group(1)] = match.group(0)
     cell.pins = pins
-    cell.unpinned = set(info.get("unpinned", []))
+    cell.unpinned = set(unpinned)
+    current = info.get("current_paths")
+    if isinstance(current, dict):
+        cell.paths = current.get("items", [])
+        cell.currents = current.get("currents", {})
+        cell.required = current.get("required", {})
+        cell.series = current.get("series", {})
     return cell
+
+
+def _text(path):
+    """A file's text; a folder, an unreadable file or one that is not UTF-8 is a ValueError."""
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise ValueError(error.strerror or str(error)) from None
+
+
+def _check_pins(ports, pins, unpinned):
+    for port in ports:
+        if not (isinstance(port, str) and NAME.match(port)):
+            raise ValueError(f"port {port!r} must be a letter followed by letters, digits or _")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"ports {ports} repeat a name")
+    for port in unpinned:
+        if port not in ports:
+            raise ValueError(f"unpinned {port!r} is not a port")
+    for number, pin in enumerate(pins, 1):
+        if not isinstance(pin, dict):
+            raise ValueError(f"pin {number} is not an object")
+        for key in ("name", "metal", "box"):
+            if key not in pin:
+                raise ValueError(f"pin {number} has no {key}")
+        if pin["name"] not in ports:
+            raise ValueError(f"pin {number} is on {pin['name']!r}, which is not a port")
+        if pin["metal"] not in kit.METALS:
+            raise ValueError(f"pin {pin['name']} is on {pin['metal']!r}, which is not one of {', '.join(kit.METALS)}")
+        box = pin["box"]
+        corners = box if isinstance(box, list) and len(box) == 2 else []
+        values = [value for corner in corners if isinstance(corner, list) and len(corner) == 2 for value in corner]
+        if len(values) != 4 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                       and math.isfinite(value) for value in values):
+            raise ValueError(f"pin {pin['name']} box {box!r} is not two pairs of finite numbers")
+        if not (values[0] < values[2] and values[1] < values[3]):
+            raise ValueError(f"pin {pin['name']} box {box!r} is empty")
+    missing = set(ports) - set(unpinned) - {pin["name"] for pin in pins}
+    if missing:
+        raise ValueError(f"ports without a pin: {' '.join(sorted(missing))}")

@@ -57,6 +57,17 @@ VIA_ENCLOSURE = {"Via1": (0.05, 0.05), "Via2": (0.05, 0.05), "Via3": (0.05, 0.05
 CURRENT_PER_WIDTH_MA_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
                            "TopMetal1": 15.0, "TopMetal2": 16.0}
 CURRENT_PER_VIA_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+CURRENT_PER_CONTACT_MA = 0.3
+
+# CONTACTS (Cnt.a, Cnt.b)
+CONTACT_SIZE = 0.16
+CONTACT_SPACE = 0.18
+
+# RESISTANCE, typical values of the process specification (Sections 2.13 and 2.14)
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+             "TopMetal1": 0.018, "TopMetal2": 0.011}
+VIA_OHM = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+CUT_LAYER = dict(VIA_LAYER, Cont=CONT)
 
 # DEVICES
 HBT_DEVICES = {"npn13G2": "npn13G2", "npn13G2v": "npn13G2V"}  # model name: PCell name

@@ -1,4 +1,4 @@
-# Run by akelay.pcell inside `klayout -zz -r`; makes one static GDS per requested PCell variant.
+# Run by akelay.pcell inside `klayout -zz -r`; writes one static GDS per requested PCell variant, under its partial name.
 import json
 
 import pya
@@ -15,5 +15,6 @@ for item in request["cells"]:
     static.name = item["cell"]
     static.flatten(True)
     options = pya.SaveLayoutOptions()
+    options.format = "GDS2"  # the partial name has no .gds suffix to infer it from
     options.select_cell(index)
-    layout.write(item["path"], options)
+    layout.write(item["partial"], options)

@@ -38,6 +38,11 @@ let stop = periods*period
 let late = stop - 10*period
 let early = stop - 20*period
 
+* REST POINT, no drive
+op
+let iq_ma = -1e3*i(vpa)
+echo "r12_iq_ma=$&iq_ma"
+
 * The date lines bracket the transient, so its wall time excludes loading and measurement.
 shell date +r12_tran_start=%s.%N
 tran $&step $&stop 0 $&step
@@ -65,6 +70,9 @@ echo "r12_pout_dbm_last=$&pout_late_dbm"
 echo "r12_pout_dbm_previous=$&pout_early_dbm"
 echo "r12_ipa_ma_last=$&ipa_late_ma"
 echo "r12_ipa_ma_previous=$&ipa_early_ma"
+
+* FOURIER OF THE LAST PERIOD, a second calculation of the fundamental
+fourier $&carrier v(out)
 quit
 .endc
 

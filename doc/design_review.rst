@@ -4,10 +4,11 @@ Design review of the PA core
 The PA core is the 2.44 GHz npn13G2v cascode of Power Amplifiers, Section 16.8,
 built in IHP SG13G2 with an on-chip bias generator in place of the ideal bias
 sources. The design review read the plan in three parts: ordinary operation,
-limits and mode changes, and budgets. Cases were worked on the schematic with
-the kit's models and self-heating on, and the numbers below come from those
-runs. Every fix has gone into the plan, and no limit of the specification was
-eased.
+limits and mode changes, and budgets. Its cases were worked on the schematic
+with the kit's models and self-heating on. The numbers of the first two tables
+are quoted from the review; its decks are not in this project, and we have not
+rerun them. Every fix has gone into the plan, and no limit of the
+specification was eased.
 
 The last column names what covers each finding in this project. Most of it is
 not built yet. Where a binding row of the specification will carry the check,
@@ -228,3 +229,129 @@ goes into the reason of the pending row that will carry it.
        as ``iq_settled_pct``.
      - ``pa:spec:bias_start``
      - Not built yet.
+
+Review of the first layout
+--------------------------
+
+The first signed-off ``pa_core`` was read, its generators were run with bad
+and edge inputs, and a random draw of 16 layout faults went through signoff's
+drc and lvs. The ten findings below are numbered as in that review. Figures
+name their run, and the runs are those of 2026-12-23 on the layout of this
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - Each npn13G2v of Q1 and Q2 carries its collector current up the
+       PCell's Metal1 fingers to the bar at their top end, about 2.6 mA per
+       device at 1 mA/um, while the PA draws about 11 mA per device at full
+       drive. The generator never looked below the Metal2 emitter plate, and
+       an Nx 1 array asked for 5 mA was drawn with emitter vias and contacts
+       for 2.4 mA.
+     - Every finger gets a Via1 exit at its bottom end under a Metal2 bar
+       that leaves the plate on both sides, and the outer fingers are widened
+       outward by 2.5 um with a Metal2 column over each. ``hbt_array`` reads
+       every level of every terminal from the drawn shapes (contacts, finger
+       widths across cut lines, vias per level, strap widths), splitting each
+       finger's current between its two ends by the resistance of the
+       drawing. It refuses a cell where a level that akelay draws fails, and
+       the command line also refuses one where the PCell's own metal fails.
+       Its default current is what the devices' own metal carries.
+     - ``make current`` (``python -m akelay check current``) in CI: the
+       collector path carries 3.18 mA per device against 10.66 mA at full
+       drive, listed as ``pa_core:em:collector_path``. Tests in
+       ``tests/test_current.py`` and ``tests/test_hbt_current.py`` hold every
+       level at its limit and just past it for the emitter and the collector,
+       check the finger split against a hand calculation, and show that a
+       deleted via or a halved strap lowers the capacity read.
+   * - L2
+     - ``cell hbt_array --nx 4 --count 1 --le 5 --current 14
+       --emitter-metal Metal2 --collector-metal Metal3`` exited 0, and all
+       Metal2 of the cell merged. On the layout of the previous commit
+       signoff's drc passed and its lvs found C shorted to B and to E.
+     - A Metal2 emitter strap is refused with a clear error, because Metal2
+       around the plate now carries the collector and the base. ``_space``
+       keeps its larger rule and is tested with unequal rules in both orders.
+     - ``tests/test_check_cli.py`` runs the command (exit 2, nothing written).
+   * - L3
+     - An output stem that names a sub-cell wrote a cell that contained
+       itself, and two arrays that differed only in le got one name and were
+       merged in silence.
+     - Stems that name a cell below the top are refused, default names hold
+       every parameter that shapes the layout, and two different cells or
+       subcircuits of one name are refused.
+     - ``tests/test_cli.py`` and ``tests/test_primitives.py``, with no file
+       left after a refusal.
+   * - L4
+     - A pin entry without ``metal``, an empty or spaced ``--net`` and an
+       ``--out`` under a file ended in a traceback or a netlist whose ports
+       disagreed with its pins.
+     - Pin files, port and net names are checked on reading, and a failed
+       write gives a one-line error with exit 2.
+     - ``tests/test_cli.py``.
+   * - L5
+     - ``emitter_strap_open`` removed the whole via stack of Q1's first
+       device. A cut in the TopMetal1 emitter strap itself is bridged by the
+       GND bar that lies over it, by design, so only a lost via stack is an
+       LVS fault.
+     - The fault now deletes the Via2 to TopVia1 over that device's emitter
+       plate in the layout only, and its patch says so. A thinned ground bar
+       is a current-density fault, not an LVS one.
+     - The signoff fault entry (lvs). ``tests/faults/gnd_bar_halved.patch``
+       halves the GND bar on a copy, and ``tests/test_check_cli.py`` shows
+       that ``check current`` then fails on ``pa_core:em:gnd_strap``.
+   * - L6
+     - The 50 mA strap current named no run.
+     - ``tools/pa_currents.py`` runs the schematic at typ, ws and bs at full
+       drive with ideal bias set for 5.67 mA at rest. The greatest DC current
+       per strap over the corners and the time steps tried (Q1 emitter
+       44.46 mA, MID 42.63 mA, Q2 collector 38.90 mA, B1 3.71 mA, VB2
+       14.96 mA) is the sizing current, with a margin of 1.25. The figures do
+       not settle as the time step shrinks, because the HBT model steps in
+       saturation.
+     - ``doc/pa_currents.md``, and ``make current``, which holds every level
+       to the sizing currents. Q2's base fingers carry 1.36 mA per device
+       against 3.74 mA, filed under ``unbuilt:check:strap_current`` until
+       ``pa_tran`` gives that current.
+   * - L7
+     - ``_space`` and ``via_array`` take a maximum but were tested only with
+       equal values, and the MIM test at a 30 um unit could not see a
+       perimeter term off by a factor of 2.
+     - Tests with unequal rules in both orders (TopVia1 enclosures of 0.10
+       and 0.42 um) and the 5 um unit against ngspice at 0.2 %, which a
+       doubled perimeter term fails.
+     - ``tests/test_route.py``, ``tests/test_hbt_current.py``,
+       ``tests/test_mim_capacitance.py``.
+   * - L8
+     - Figures in the layout and R12 notes named no command, deck or date,
+       and the R12 note contradicted itself on what ran beside it.
+     - Each figure names its run, the AC check of the network and the
+       ``fourier`` line are committed decks, and the sentence says what ran.
+     - ``doc/pa_core_layout.md``, ``doc/r12_transient.md``,
+       ``benches/network_ac.sp``.
+   * - L9
+     - ``make test`` printed "none" without a pending list, the R12 element
+       count skipped letters it did not know, and the PCell cache ignored the
+       kit's version and could keep a half-written file.
+     - Each now fails. The cache key holds a hash of the kit's PCell
+       library, and KLayout writes to a temporary name that is renamed when
+       it is complete.
+     - ``tests/test_pcell.py``, ``tests/test_r12_timing.py``, the ``test``
+       target.
+   * - L10
+     - Magic extracts no resistance in the wires to an npn13G2, so strap
+       resistance never reaches the benches.
+     - The resistance of every device terminal is computed from the drawing
+       (``make terminals``) and added to the extraction by
+       ``tools/npn_series.py``. On the R12 bench it lowers the rest current
+       by 3.8 % and the VPA current by 3.6 %, so the spec benches must carry
+       it.
+     - Pending row ``pa_core:extraction:npn_wires`` (tool), the section on
+       terminal resistance in ``doc/r12_transient.md``, and a hand
+       calculation of one emitter stack in ``tests/test_hbt_current.py``.

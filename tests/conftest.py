@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -65,3 +66,10 @@ def small_cell_stem(tmp_path):
     stem = tmp_path / "blk"
     cell.write(stem)
     return stem
+
+
+def rewrite_pins(stem, change):
+    path = stem.with_suffix(".pins.json")
+    info = json.loads(path.read_text())
+    change(info)
+    path.write_text(json.dumps(info))

@@ -1,13 +1,14 @@
 import json
+import math
 import re
 
 import gdstk
 import pytest
 
 from akelay import kit
-from conftest import akelay_cli, file_set
+from conftest import akelay_cli, file_set, rewrite_pins
 
-HBT = ["cell", "hbt_array", "--nx", "1", "--count", "1", "--le", "1", "--current", "2"]
+HBT = ["cell", "hbt_array", "--nx", "1", "--count", "1", "--le", "1", "--current", "0.8"]
 MIM = ["cell", "mim_array", "--units", "1", "--unit", "5"]
 
 
@@ -85,6 +86,12 @@ def check_refused(folder, args, named):
     assert named in run.stderr, run.stderr
     assert "Traceback" not in run.stderr, run.stderr
     assert files_under(folder) == before
+    return run
+
+
+def check_one_line(run):
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("akelay: "), run.stderr
 
 
 @pytest.mark.parametrize("options, named", [
@@ -145,3 +152,90 @@ def test_guard_ring_refuses_garbled_around(small_cell_stem, suffix, text):
     garbled.write_text(text)
     check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
                                            "--out", small_cell_stem.with_name("ring")], garbled.name)
+
+
+# NAMES THAT CLASH
+def test_guard_ring_refuses_its_inner_name(small_cell_stem):
+    before = {path: path.read_bytes() for path in file_set(small_cell_stem)}
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
+                                                 "--out", small_cell_stem], "blk")
+    check_one_line(run)
+    assert {path: path.read_bytes() for path in file_set(small_cell_stem)} == before
+
+
+def test_guard_ring_refuses_a_name_inside_its_inner_cell(small_cell_stem):
+    ring = small_cell_stem.with_name("ring")
+    assert akelay_cli("cell", "guard_ring", "--around", small_cell_stem, "--out", ring).returncode == 0
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", ring,
+                                                 "--out", small_cell_stem.with_name("blk")], "blk")
+    check_one_line(run)
+
+
+@pytest.mark.parametrize("name", ["pa_q1", "pa_q2", "pa_c2", "pa_cpa"])
+def test_block_refuses_the_name_of_a_part(tmp_path, name):
+    run = check_refused(tmp_path, ["block", "pa_core", "--out", tmp_path / name], name)
+    check_one_line(run)
+
+
+# PIN FILE ENTRIES
+@pytest.mark.parametrize("change, named", [
+    (lambda info: info["pins"][0].pop("metal"), "pin 1 has no metal"),
+    (lambda info: info["pins"][0].update(metal="Metal9"), "Metal9"),
+    (lambda info: info["pins"][0].update(name="Z"), "'Z'"),
+    (lambda info: info["pins"][0].update(box=[[0, 0], [1, math.nan]]), "finite"),
+    (lambda info: info["pins"][0].update(box=[[0, 0], [1]]), "finite"),
+    (lambda info: info.update(ports=["A", "S U B"]), "'S U B'"),
+])
+def test_guard_ring_refuses_bad_pin_entry(small_cell_stem, change, named):
+    rewrite_pins(small_cell_stem, change)
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
+                                                 "--out", small_cell_stem.with_name("ring")], named)
+    assert "blk.pins.json" in run.stderr
+    check_one_line(run)
+
+
+def test_guard_ring_refuses_a_netlist_that_is_not_text(small_cell_stem):
+    small_cell_stem.with_suffix(".spice").write_bytes(b"\xff\xfe\x00.subckt")
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
+                                                 "--out", small_cell_stem.with_name("ring")], "blk.spice")
+    check_one_line(run)
+
+
+# NET NAMES
+@pytest.mark.parametrize("net, named", [("", "net ''"), ("A B", "net 'A B'"), ("1A", "net '1A'"),
+                                        ("A-B", "net 'A-B'")])
+def test_guard_ring_refuses_bad_net(small_cell_stem, net, named):
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--net", net,
+                                                 "--out", small_cell_stem.with_name("ring")], named)
+    check_one_line(run)
+
+
+def test_guard_ring_net_must_tie_the_loose_port(small_cell_stem):
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--net", "VSS",
+                                                 "--out", small_cell_stem.with_name("ring")], "leave SUB of blk")
+    check_one_line(run)
+
+
+def test_guard_ring_net_on_a_pinned_port(small_cell_stem):
+    rewrite_pins(small_cell_stem, lambda info: info.update(unpinned=[], pins=info["pins"] + [
+        {"name": "SUB", "metal": "Metal1", "box": [[1, 0], [2, 2]]}]))
+    stem = small_cell_stem.with_name("ring")
+    run = akelay_cli("cell", "guard_ring", "--around", small_cell_stem, "--net", "VSS", "--out", stem)
+    assert run.returncode == 0, run.stderr
+    check_file_set(stem, ["A", "SUB", "VSS"])
+
+
+# OUTPUT FOLDERS
+def test_out_under_a_file(tmp_path):
+    (tmp_path / "some_file.txt").write_text("kept\n")
+    run = check_refused(tmp_path, [*MIM, "--out", tmp_path / "some_file.txt" / "q"], "some_file.txt")
+    check_one_line(run)
+    assert (tmp_path / "some_file.txt").read_text() == "kept\n"
+
+
+def test_around_a_folder(small_cell_stem):
+    small_cell_stem.with_suffix(".pins.json").unlink()
+    small_cell_stem.with_suffix(".pins.json").mkdir()
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
+                                                 "--out", small_cell_stem.with_name("ring")], "blk.pins.json")
+    check_one_line(run)

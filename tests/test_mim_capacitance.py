@@ -5,13 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from akelay import kit
 from akelay.primitives.mim_array import unit_capacitance_f
 
-DECK = """cap_cmim 30 um unit at 1 MHz
+DECK = """cap_cmim {unit:g} um unit at 1 MHz
 .lib cornerCAP.lib cap_typ
 V1 top 0 dc 0 ac 1
-X1 top 0 cap_cmim w=30e-6 l=30e-6
+X1 top 0 cap_cmim w={unit:g}e-6 l={unit:g}e-6
 .control
+set num_threads=1
 ac lin 1 1e6 1e6
 let farad = mag(i(V1))/(2*pi*1e6)
 print farad
@@ -19,23 +21,43 @@ print farad
 .end
 """
 
-
-def test_unit_capacitance_by_hand():
-    # 1.5 fF/um2 over 900 um2 and 40 aF/um over 120 um of edge
-    assert unit_capacitance_f(30.0) == pytest.approx(1.3548e-12, rel=1e-6)
-    assert unit_capacitance_f(29.0) == pytest.approx(1.2661e-12, rel=1e-4)
+# The perimeter term is 0.35 % of a 30 um unit but 2.1 % of a 5 um unit, so only the small unit can catch an
+# error in it. Every comparison sets abs=0, because pytest.approx otherwise allows 1e-12 F on top.
+TOLERANCE = {30.0: 0.01, 5.0: 0.002}
 
 
-def test_unit_capacitance_against_ngspice(tmp_path):
+def ngspice_capacitance_f(unit_um, folder):
     pdk_root = Path(os.environ.get("PDK_ROOT", ""))
     spiceinit = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     assert spiceinit.is_file(), f"no kit .spiceinit under PDK_ROOT={pdk_root}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copy(spiceinit, tmp_path)
-    (tmp_path / "cap.sp").write_text(DECK)
-    run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=tmp_path, capture_output=True, text=True,
+    shutil.copy(spiceinit, folder)
+    (folder / "cap.sp").write_text(DECK.format(unit=unit_um))
+    run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     values = [line.split("=")[1] for line in run.stdout.splitlines() if line.strip().startswith("farad")]
     assert len(values) == 1, run.stdout
-    assert float(values[0]) == pytest.approx(unit_capacitance_f(30.0), rel=0.01)
+    return float(values[0])
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return {unit: ngspice_capacitance_f(unit, tmp_path_factory.mktemp(f"cap{unit:g}")) for unit in TOLERANCE}
+
+
+def test_unit_capacitance_by_hand():
+    # 1.5 fF/um2 over 900 um2 and 40 aF/um over 120 um of edge
+    assert unit_capacitance_f(30.0) == pytest.approx(1.3548e-12, rel=1e-6, abs=0)
+    assert unit_capacitance_f(29.0) == pytest.approx(1.2661e-12, rel=1e-4, abs=0)
+    assert unit_capacitance_f(5.0) == pytest.approx(38.3e-15, rel=1e-6, abs=0)  # 37.5 fF + 0.8 fF
+
+
+@pytest.mark.parametrize("unit", sorted(TOLERANCE))
+def test_unit_capacitance_against_ngspice(simulated, unit):
+    assert simulated[unit] == pytest.approx(unit_capacitance_f(unit), rel=TOLERANCE[unit], abs=0)
+
+
+def test_doubled_perimeter_misses_ngspice(simulated, monkeypatch):
+    monkeypatch.setattr(kit, "MIM_PERIMETER_F_PER_UM", 2 * kit.MIM_PERIMETER_F_PER_UM)
+    assert simulated[5.0] != pytest.approx(unit_capacitance_f(5.0), rel=TOLERANCE[5.0], abs=0)

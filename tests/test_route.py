@@ -71,6 +71,54 @@ def test_via_array_fills_box():
     assert route.via_array(cell, "Via1", ((0, 0), (0.28, 0.28))) == 0
 
 
+# UNEQUAL VIA ENCLOSURES
+# TopVia1 needs 0.10 um of Metal5 below and 0.42 um of TopMetal1 above, so the array keeps 0.42 um
+# on every side. Both orders of the pair are tried, and taking either value alone fails a case.
+TOPVIA1_CASES = [
+    ((1.26, 1.26), [(0.42, 0.42)]),
+    ((1.255, 1.26), []),
+    ((1.26, 1.255), []),
+    ((2.1, 1.26), [(0.42, 0.42), (1.26, 0.42)]),
+    ((2.095, 1.26), None),
+    ((2.1, 2.1), [(0.42, 0.42), (0.42, 1.26), (1.26, 0.42), (1.26, 1.26)]),
+]
+
+
+@pytest.fixture(params=["kit", "swapped"])
+def topvia1_enclosure(request, monkeypatch):
+    below, above = kit.VIA_ENCLOSURE["TopVia1"]
+    assert below < above
+    if request.param == "swapped":
+        monkeypatch.setitem(kit.VIA_ENCLOSURE, "TopVia1", (above, below))
+    return above
+
+
+def via_corners(cell, via):
+    layer, datatype = kit.VIA_LAYER[via]
+    boxes = [polygon.bounding_box() for polygon in cell.layout.polygons
+             if polygon.layer == layer and polygon.datatype == datatype]
+    return sorted((round(x0, 6), round(y0, 6), round(x1, 6), round(y1, 6)) for (x0, y0), (x1, y1) in boxes)
+
+
+@pytest.mark.parametrize("size, corners", TOPVIA1_CASES)
+def test_via_array_takes_larger_enclosure(topvia1_enclosure, size, corners):
+    width, height = size
+    cell = Cell("topvias", ["A"])
+    count = route.via_array(cell, "TopVia1", ((0, 0), (width, height)))
+    placed = via_corners(cell, "TopVia1")
+    assert count == len(placed)
+
+    # 2.095 um is one grid step short of two vias, so one via is placed near the middle
+    if corners is None:
+        assert count == 1
+    else:
+        via = kit.VIA_SIZE["TopVia1"]
+        assert placed == sorted((x, y, round(x + via, 6), round(y + via, 6)) for x, y in corners)
+
+    for x0, y0, x1, y1 in placed:
+        assert min(x0, y0, width - x1, height - y1) >= topvia1_enclosure - 1e-9
+
+
 def test_via_stack_holds_current():
     cell = Cell("stack", ["A"])
     box = ((0, 0), (1.0, 1.0))

@@ -2,14 +2,21 @@
 
 from .. import kit, route
 from ..cell import Cell
+from ..checks import current as paths
 from ..primitives.guard_ring import draw_ring
 from ..primitives.hbt_array import hbt_array
 from ..primitives.mim_array import mim_array
 
-# Q1 draws about 43 mA DC at full drive with le 5 um (design review R7), so the emitter of Q1,
-# the MID path and the collector of Q2 are sized for 50 mA until pa_tran prints its own currents.
-STRAP_CURRENT_MA = 50.0
-BASE_CURRENT_MA = 5.0
+# Greatest DC current of each transistor terminal at full drive (+8 dBm available, 2.44 GHz) over the
+# corners and time steps of the schematic runs in doc/pa_currents.md; straps and vias are drawn for
+# MARGIN times these. Q1's collectors and Q2's emitters both carry the MID current.
+FULL_DRIVE_MA = {"Q1/E": 44.4572, "Q1/C": 42.6310, "Q1/B": 3.7076,
+                 "Q2/E": 42.6310, "Q2/C": 38.8964, "Q2/B": 14.9603}
+MARGIN = 1.25
+
+# Q2's base current at full drive does not settle as the time step shrinks, so the PCell's base
+# fingers are judged but filed under the open strap check until pa_tran gives that current
+BASE_FINGERS_OPEN = "unbuilt:check:strap_current"
 RING_WIDTH = 2.0    # wide enough for the via stack that ties the ring to GND
 RING_MARGIN = 1.0
 CAP_SPACING = 10.0  # from the ring to each MIM array
@@ -19,12 +26,16 @@ def pa_core(name="pa_core"):
     cell = Cell(name, ["B1", "VB2", "RFOUT", "VPA", "GND"])
 
     # DEVICES
-    q1 = hbt_array("npn13G2v", nx=4, count=4, le=5.0, current_ma=STRAP_CURRENT_MA,
-                   base_current_ma=BASE_CURRENT_MA, emitter_metal="TopMetal1",
-                   collector_metal="TopMetal1", base_metal="Metal2", name="pa_q1")
-    q2 = hbt_array("npn13G2v", nx=4, count=4, le=5.0, current_ma=STRAP_CURRENT_MA,
-                   base_current_ma=BASE_CURRENT_MA, emitter_metal="TopMetal1",
-                   collector_metal="TopMetal2", base_metal="Metal2", name="pa_q2")
+    def sizing(transistor):
+        main = MARGIN * max(FULL_DRIVE_MA[f"{transistor}/C"], FULL_DRIVE_MA[f"{transistor}/E"])
+        return kit.snap(main), kit.snap(MARGIN * FULL_DRIVE_MA[f"{transistor}/B"])
+
+    q1_main, q1_base = sizing("Q1")
+    q2_main, q2_base_current = sizing("Q2")
+    q1 = hbt_array("npn13G2v", nx=4, count=4, le=5.0, current_ma=q1_main, base_current_ma=q1_base,
+                   emitter_metal="TopMetal1", collector_metal="TopMetal1", base_metal="Metal2", name="pa_q1")
+    q2 = hbt_array("npn13G2v", nx=4, count=4, le=5.0, current_ma=q2_main, base_current_ma=q2_base_current,
+                   emitter_metal="TopMetal1", collector_metal="TopMetal2", base_metal="Metal2", name="pa_q2")
     c2 = mim_array(units=16, unit=30.0, name="pa_c2")
     cpa = mim_array(units=16, unit=29.0, name="pa_cpa")
 
@@ -48,7 +59,6 @@ def pa_core(name="pa_core"):
     # MID: one TopMetal1 plate from Q1's collector channel to Q2's emitter strap
     mid = ((q1_collector[0][0], q1_collector[0][1]), (q1_collector[1][0], q2_emitter[1][1]))
     cell.rect(kit.TOPMETAL1, mid)
-    route.check_strap(STRAP_CURRENT_MA, "TopMetal1", mid[1][0] - mid[0][0])
     cell.label("MID", "TopMetal1", q1_collector)
 
     # RING around both rows
@@ -72,7 +82,6 @@ def pa_core(name="pa_core"):
     # GND: Q1's emitter strap carried out to both top plates, and the ring tied to it
     gnd = ((cpa_top[1][0] - 2.0, q1_emitter[0][1]), (c2_top[0][0] + 2.0, q1_emitter[1][1]))
     cell.rect(kit.TOPMETAL1, gnd)
-    route.check_strap(STRAP_CURRENT_MA, "TopMetal1", gnd[1][1] - gnd[0][1])
     tie = ((rx0, q1_emitter[0][1]), (rx0 + RING_WIDTH, q1_emitter[1][1]))
     route.via_stack(cell, tie, "Metal1", "TopMetal1")
     cell.pin("GND", "TopMetal1", ((rx0 - CAP_SPACING + 2.0, gnd[0][1]), (rx0 - 2.0, gnd[1][1])))
@@ -94,5 +103,76 @@ def pa_core(name="pa_core"):
     minus = next(pin["box"] for pin in cpa.pins if pin["name"] == "MINUS")
     cell.pin("VPA", "Metal5", moved(minus, cpa_at))
 
+    # CURRENT PATHS of the block and its transistors, held at MARGIN times the full-drive currents
+    pin_x = rx0 - 2.0
+    gnd_run = ((pin_x, gnd[0][1]), (q1_emitter[0][0], gnd[1][1]))
+    b1_run = ((pin_x, b1[0][1]), (q1_base[0][0], b1[1][1]))
+    vb2_run = ((q2_base[1][0], vb2[0][1]), (rx1 + 2.0, vb2[1][1]))
+    own = [("GND bar", "Q1/E", "TopMetal1", gnd_run, "x", "gnd_strap"),
+           ("MID plate", "Q1/C", "TopMetal1", mid, "y", "mid_plate"),
+           ("B1 strap", "Q1/B", "Metal2", b1_run, "x", "b1_strap"),
+           ("VB2 strap", "Q2/B", "Metal2", vb2_run, "x", "vb2_strap")]
+    cell.paths = paths.moved(q1.paths, prefix="Q1") + paths.moved(q2.paths, dy=rise, prefix="Q2")
+    for entry in cell.paths:
+        if entry["terminal"] == "Q2/B" and entry["group"] == "base_path":
+            entry["listed_as"] = BASE_FINGERS_OPEN
+    for label, terminal, metal, box, axis, group in own:
+        cell.paths.append(paths.item("run", label, terminal, 1.0, group, "sized", metal=metal,
+                                     box=[list(point) for point in box], axis=axis))
+    cell.currents = {f"{name}/{terminal}": part.currents[terminal]
+                     for name, part in (("Q1", q1), ("Q2", q2)) for terminal in ("C", "E", "B")}
+    cell.required = dict(FULL_DRIVE_MA)
+    cell.series = _series(q1, q2, rise, mid, {"E": gnd_run, "B": b1_run}, vb2_run)
+
     cell.parts = {"q1": q1, "q2": q2, "c2": c2, "cpa": cpa, "ring": ((rx0, ry0), (rx1, ry1))}
     return cell
+
+
+def _ladder(part, terminal, index, exit, dy=0.0):
+    """Segments of a strap from device INDEX to the exit end, each weighted by the devices whose current it carries.
+
+    With equal device currents the weighted sum gives each device's own drop exactly.
+    """
+    metal, ((x0, y0), (x1, y1)) = part.straps[terminal]
+    centres = part.centres
+    count = len(centres)
+    pieces = []
+    if exit == "left":
+        pieces = [((centres[j - 1], centres[j]), count - j) for j in range(1, index + 1)]
+        pieces.append(((x0, centres[0]), count))
+    else:
+        pieces = [((centres[j], centres[j + 1]), j + 1) for j in range(index, count - 1)]
+        pieces.append(((centres[-1], x1), count))
+    return [dict(paths.item("run", f"{terminal} strap {low:.2f} to {high:.2f}", terminal, 1.0, "series", "sized",
+                            metal=metal, box=[[low, y0 + dy], [high, y1 + dy]], axis="x"), weight=weight)
+            for (low, high), weight in pieces]
+
+
+def _series(q1, q2, rise, mid, q1_runs, vb2_run):
+    """Wiring of every device terminal out to its port, as series elements that the check turns into ohms.
+
+    Q1's emitter and base leave at the left end of their straps (GND and B1 pins), Q2's base at the right
+    (VB2 pin). RFOUT covers Q2's whole collector strap; its current is taken to leave at the left end.
+    MID is shared: each Q1 collector and the Q2 emitter above it take half of the plate between them.
+    """
+    series = {}
+    count = len(q1.centres)
+
+    def run(label, metal, box, axis, weight):
+        return dict(paths.item("run", label, "series", 1.0, "series", "sized", metal=metal,
+                               box=[list(point) for point in box], axis=axis), weight=weight)
+
+    pitch = q1.devices["pitch"]
+    for index in range(count):
+        column = ((q1.centres[index] - pitch / 2, mid[0][1]), (q1.centres[index] + pitch / 2, mid[1][1]))
+        half_mid = run(f"MID plate over device {index + 1}", "TopMetal1", column, "y", 0.5)
+        series[f"Q1/E/{index}"] = (q1.series[f"E/{index}"] + _ladder(q1, "E", index, "left")
+                                   + [run("GND bar", "TopMetal1", q1_runs["E"], "x", count)])
+        series[f"Q1/B/{index}"] = (q1.series[f"B/{index}"] + _ladder(q1, "B", index, "left")
+                                   + [run("B1 strap", "Metal2", q1_runs["B"], "x", count)])
+        series[f"Q1/C/{index}"] = q1.series[f"C/{index}"] + [half_mid]
+        series[f"Q2/E/{index}"] = paths.moved(q2.series[f"E/{index}"], dy=rise) + [half_mid]
+        series[f"Q2/C/{index}"] = paths.moved(q2.series[f"C/{index}"], dy=rise) + _ladder(q2, "C", index, "left", rise)
+        series[f"Q2/B/{index}"] = (paths.moved(q2.series[f"B/{index}"], dy=rise) + _ladder(q2, "B", index, "right", rise)
+                                   + [run("VB2 strap", "Metal2", vb2_run, "x", count)])
+    return series

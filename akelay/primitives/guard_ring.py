@@ -1,7 +1,7 @@
 """Closed ring of substrate taps (ptap1) and Metal1 around a cell."""
 
 from .. import kit, pcell
-from ..cell import Cell, CellError
+from ..cell import NAME, Cell, CellError, default_name
 
 KINDS = ("ptap",)
 JOIN = 0.2  # tap diffusion drawn between the PCell pieces at the corners, so their contacts stay apart
@@ -43,9 +43,17 @@ def guard_ring(around, kind="ptap", width=1.0, margin=1.0, net=None, name=None):
     if net is None:
         loose = sorted(around.unpinned)
         net = loose[0] if len(loose) == 1 else "GND"
+    if not (isinstance(net, str) and NAME.match(net)):
+        raise CellError(f"ring net {net!r} must be a letter followed by letters, digits or _")
+    loose = sorted(set(around.unpinned) - {net})
+    if loose:
+        raise CellError(f"ring net {net} would leave {' '.join(loose)} of {around.name} without a pin")
     ports = list(around.ports) + ([net] if net not in around.ports else [])
-    cell = Cell(name or f"{around.name}_ring", ports)
+    name = name or default_name("ring", inner=around.name, kind=kind, width=width, margin=margin, net=net)
+    cell = Cell(name, ports)
     cell.instance("0", around, around.ports)
+    cell.paths, cell.currents = list(around.paths), dict(around.currents)
+    cell.required, cell.series = dict(around.required), dict(around.series)
     for pin in around.pins:
         cell.pin(pin["name"], pin["metal"], pin["box"])
     (x0, y0), (x1, y1) = around.bbox()

@@ -3,7 +3,7 @@
 import math
 
 from .. import kit, pcell
-from ..cell import Cell, CellError
+from ..cell import Cell, CellError, default_name
 
 GAP = 1.5     # between MIM units
 MARGIN = 3.0  # Metal5 around the array, where the bottom plate is reached
@@ -26,7 +26,7 @@ def mim_array(units=16, unit=30.0, columns=None, name=None):
     if not isinstance(columns, int) or not 1 <= columns <= units:
         raise CellError(f"columns {columns!r} must lie between 1 and the number of units")
     rows = math.ceil(units / columns)
-    cell = Cell(name or f"mim_{units}x{unit:g}", ["PLUS", "MINUS"])
+    cell = Cell(name or default_name("mim", units=units, unit=unit, columns=columns), ["PLUS", "MINUS"])
     device = pcell.load("cmim", {"w": f"{unit:g}u", "l": f"{unit:g}u"})
     pitch = kit.snap(unit + GAP)
     for index in range(units):

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from r12_timing import logical_lines  # noqa: E402
+
+TERMINALS = ("C", "B", "E")
+TRANSISTOR_OF_BASE = {"b1": "Q1", "vb2": "Q2"}
+DEVICES_PER_TRANSISTOR = 4
+MODEL = "npn13g2v"
+GLOBAL_NODES = {"0"}
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    parameters: list
+    body: list
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list        # C, B, E, substrate
+    model: str
+    parameters: list
+    transistor: str
+    index: int
+
+
+def parse(text):
+    """Subcircuit definitions by lower-case name, and the logical lines outside them, as token lists."""
+    definitions, outside, current = {}, [], None
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise SystemExit(f"nested .subckt in {current.name}: {line}")
+            if len(tokens) < 2:
+                raise SystemExit(f"unparsed line: {line}")
+            current = Subckt(tokens[1], [t for t in tokens[2:] if "=" not in t],
+                             [t for t in tokens[2:] if "=" in t], [])
+            definitions[tokens[1].lower()] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise SystemExit(f".ends without .subckt: {line}")
+            current = None
+        elif current is not None:
+            current.body.append(tokens)
+        else:
+            outside.append(tokens)
+    if current is not None:
+        raise SystemExit(f"no .ends for .subckt {current.name}")
+    return definitions, outside
+
+
+def element_nodes(tokens):
+    """Node positions of one element line, as indices into tokens."""
+    kind = tokens[0][0].upper()
+    positional = [i for i, token in enumerate(tokens) if i > 0 and "=" not in token]
+    if kind == "X" and len(positional) >= 2:
+        return positional[:-1]
+    if kind in "RCLVI" and len(positional) >= 3:
+        return positional[:2]
+    raise SystemExit(f"unparsed element line: {' '.join(tokens)}")
+
+
+def flatten(definitions, name, prefix="", mapping=None):
+    """Body of one subcircuit with every subcircuit of the same file expanded in place."""
+    subckt = definitions[name.lower()]
+    mapping = mapping or {port.lower(): port for port in subckt.ports}
+    lines = []
+    for tokens in subckt.body:
+        if tokens[0].startswith("."):
+            raise SystemExit(f"unsupported line inside .subckt {subckt.name}: {' '.join(tokens)}")
+        positions = element_nodes(tokens)
+        nets = {}
+        for i in positions:
+            net = tokens[i]
+            if net.lower() in GLOBAL_NODES:
+                nets[i] = net
+            else:
+                nets[i] = mapping.get(net.lower(), f"{prefix}{net}")
+        target = tokens[positions[-1] + 1].lower() if tokens[0][0].upper() == "X" else None
+        if target in definitions:
+            child = definitions[target]
+            if child.parameters or any("=" in token for token in tokens[1:]):
+                raise SystemExit(f"parameters of subcircuit {child.name} are not supported: {' '.join(tokens)}")
+            if len(positions) != len(child.ports):
+                raise SystemExit(f"{len(positions)} nodes for the {len(child.ports)} ports of {child.name}: "
+                                 f"{' '.join(tokens)}")
+            child_mapping = {port.lower(): nets[i] for port, i in zip(child.ports, positions)}
+            lines += flatten(definitions, target, f"{prefix}{tokens[0][1:]}_", child_mapping)
+        else:
+            renamed = list(tokens)
+            renamed[0] = f"{tokens[0][0]}{prefix}{tokens[0][1:]}" if prefix else tokens[0]
+            for i, net in nets.items():
+                renamed[i] = net
+            lines.append(renamed)
+    return lines
+
+
+def find_devices(body):
+    """The npn13G2v calls of a flat body, grouped into Q1 and Q2 by base net and numbered in file order."""
+    devices, found = [], {"Q1": 0, "Q2": 0}
+    for tokens in body:
+        if not any("npn13g2" in token.lower() for token in tokens):
+            continue
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if tokens[0][0].upper() != "X" or len(positional) != 5 or positional[4].lower() != MODEL:
+            raise SystemExit(f"unparsed device line: {' '.join(tokens)}")
+        base = positional[1].lower()
+        if base not in TRANSISTOR_OF_BASE:
+            raise SystemExit(f"base net {positional[1]} is neither B1 nor VB2: {' '.join(tokens)}")
+        transistor = TRANSISTOR_OF_BASE[base]
+        devices.append(Device(tokens[0], positional[:4], positional[4], [t for t in tokens[1:] if "=" in t],
+                              transistor, found[transistor]))
+        found[transistor] += 1
+
+    for transistor, count in found.items():
+        if count != DEVICES_PER_TRANSISTOR:
+            raise SystemExit(f"{transistor} has {count} npn13G2v devices, expected {DEVICES_PER_TRANSISTOR}")
+        nets = {tuple(net.lower() for net in device.nodes) for device in devices if device.transistor == transistor}
+        if len(nets) != 1:
+            raise SystemExit(f"the devices of {transistor} do not share their nets: {sorted(nets)}")
+    return devices
+
+
+def all_nodes(ports, body):
+    nodes = {port.lower() for port in ports}
+    for tokens in body:
+        nodes.update(tokens[i].lower() for i in element_nodes(tokens))
+    return nodes
+
+
+def with_series(ports, body, series):
+    """A copy of a flat body with one element in series with each C, B and E terminal of every device.
+
+    series(device, terminal, net, node) returns the element line that joins net to the new node.
+    """
+    devices = find_devices(body)
+    by_name = {device.name: device for device in devices}
+    taken = all_nodes(ports, body)
+    lines = []
+    for tokens in body:
+        device = by_name.get(tokens[0])
+        if device is None:
+            lines.append(" ".join(tokens))
+            continue
+        nodes = list(device.nodes)
+        added = []
+        for position, terminal in enumerate(TERMINALS):
+            node = f"{device.transistor}_{device.index}_{terminal}".lower()
+            if node in taken:
+                raise SystemExit(f"node {node} already exists in the netlist")
+            added.append(series(device, terminal, nodes[position], node))
+            nodes[position] = node
+        lines.append(" ".join([device.name, *nodes, device.model, *device.parameters]))
+        lines += added
+    return devices, lines
+
+
+# JSON OF TERMINAL RESISTANCES
+def load_resistances(text, source="the resistance file"):
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"{source} is not JSON: {error}")
+    if not isinstance(data, dict) or not isinstance(data.get("generator"), str):
+        raise SystemExit(f"{source} has no 'generator' string")
+    entries = data.get("devices")
+    if not isinstance(entries, list):
+        raise SystemExit(f"{source} has no 'devices' list")
+
+    values = {}
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise SystemExit(f"{source}: device entry {entry!r} is not an object")
+        transistor, index = entry.get("transistor"), entry.get("index")
+        if transistor not in ("Q1", "Q2") or type(index) is not int or not 0 <= index < DEVICES_PER_TRANSISTOR:
+            raise SystemExit(f"{source}: entry {entry!r} needs transistor Q1 or Q2 and index 0 to 3")
+        if (transistor, index) in values:
+            raise SystemExit(f"{source}: {transistor} index {index} is given twice")
+        extra = set(entry) - {"transistor", "index", *TERMINALS}
+        if extra:
+            raise SystemExit(f"{source}: {transistor} index {index} has unknown keys {sorted(extra)}")
+        ohms = {}
+        for terminal in TERMINALS:
+            value = entry.get(terminal)
+            if value is None:
+                raise SystemExit(f"{source}: {transistor} index {index} has no {terminal} value")
+            if type(value) not in (int, float) or not math.isfinite(value) or value < 0:
+                raise SystemExit(f"{source}: {transistor} index {index} {terminal} = {value!r} "
+                                 "is not a finite value of 0 ohm or more")
+            ohms[terminal] = float(value)
+        values[(transistor, index)] = ohms
+
+    for transistor in ("Q1", "Q2"):
+        for index in range(DEVICES_PER_TRANSISTOR):
+            if (transistor, index) not in values:
+                raise SystemExit(f"{source}: no entry for {transistor} index {index}")
+    return data["generator"], values
+
+
+def series_netlist(text, values, title):
+    definitions, outside = parse(text)
+    if "pa_core" not in definitions:
+        raise SystemExit("no .subckt pa_core in the netlist")
+    core = definitions["pa_core"]
+
+    def resistor(device, terminal, net, node):
+        return f"RS{node} {net} {node} {values[(device.transistor, device.index)][terminal]!r}"
+
+    _, body = with_series(core.ports, core.body, resistor)
+    lines = [f"* {title}"]
+    lines += [" ".join(tokens) for tokens in outside]
+    for key, subckt in definitions.items():
+        lines.append(" ".join([".subckt", subckt.name, *subckt.ports, *subckt.parameters]))
+        lines += body if key == "pa_core" else [" ".join(tokens) for tokens in subckt.body]
+        lines.append(f".ends {subckt.name}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Copy an extracted pa_core netlist with a resistor in series with every npn13G2v terminal.")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("resistances", type=Path, help="JSON file of terminal resistances in ohms")
+    parser.add_argument("--out", type=Path, required=True)
+    arguments = parser.parse_args()
+
+    for path in (arguments.netlist, arguments.resistances):
+        if not path.is_file():
+            raise SystemExit(f"no file {path}")
+    generator, values = load_resistances(arguments.resistances.read_text(), str(arguments.resistances))
+    title = (f"pa_core with series resistors at every npn13G2v terminal, written by tools/npn_series.py "
+             f"from {arguments.netlist.name} and {arguments.resistances.name} ({generator})")
+    text = series_netlist(arguments.netlist.read_text(), values, title)
+    arguments.out.write_text(text)
+    print(f"wrote {arguments.out} with {3 * len(values)} series resistors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,12 +1,12 @@
 # akelay
 
-akelay draws layout primitives for the IHP SG13G2 process and assembles them into blocks. Each primitive is written as a file set of a GDS layout, a SPICE subcircuit and a pin list, all named after the output stem. Devices come from the kit's own SG13_dev PCells, which KLayout runs in batch mode, and akelay adds the straps, via stacks, plates and rings around them. Strap widths and via counts are sized from the current they must carry, against the DC current-density limits of the process specification (see `akelay/kit.py`).
+akelay draws layout primitives for the IHP SG13G2 process and assembles them into blocks. Each primitive is written as a file set of a GDS layout, a SPICE subcircuit and a pin list, all named after the output stem. Devices come from the kit's own SG13_dev PCells, which KLayout runs in batch mode, and akelay adds the straps, via stacks, plates and rings around them. Strap widths and via counts are sized from the current they must carry, against the DC current-density limits of the process specification (see `akelay/kit.py`). A current check reads every level of each terminal's path back from the drawn shapes, from the PCell's own contacts and Metal1 up to the strap.
 
 We have three primitives and one block so far:
 
 | name | what it draws | ports |
 | --- | --- | --- |
-| `hbt_array` | a row of npn13G2 or npn13G2v HBTs with emitter, collector and base straps | C, B, E, SUB (SUB has no pin, it is tied by the ring or block around the array) |
+| `hbt_array` | a row of npn13G2 or npn13G2v HBTs with emitter, collector and base straps, and extra Metal1 and Metal2 exits for the npn13G2v collector fingers | C, B, E, SUB (SUB has no pin, it is tied by the ring or block around the array) |
 | `mim_array` | a grid of square cap_cmim units, top plates joined on TopMetal1, bottom plates on one Metal5 sheet | PLUS, MINUS |
 | `guard_ring` | a closed ptap ring on Metal1 around a cell written before | the inner cell's ports, plus the ring's net |
 | `pa_core` (block) | the cascode PA core, Q1 and Q2 stacked, with C2, CPA and a ptap ring | B1, VB2, RFOUT, VPA, GND |
@@ -35,11 +35,13 @@ The following must already be on the machine:
 
 | target | action |
 | --- | --- |
-| `all` (default) | set-up, `gds`, then `signoff run signoff/pa.toml` |
+| `all` (default) | set-up, `current`, then `signoff run signoff/pa.toml` |
 | `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json` |
+| `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending` |
+| `terminals` | `gds`, then the series resistance of every HBT terminal out to its port, also written to `build/pa_core.terminals.json` |
 | `drc`, `lvs`, `pex` | `gds`, then the one sign-off group (`--only drc` and so on) |
 | `unit` | set-up, then the pytest tests alone |
-| `test` | set-up, `pytest -q tests`, `gds`, the full sign-off, then `signoff/pending` |
+| `test` | set-up, `pytest -q tests`, `current`, the full sign-off, then `signoff/pending`; a missing pending list fails it |
 | `clean` | removes `build/` (the venv is kept) |
 
 ## Sign-off
@@ -66,19 +68,39 @@ The parameters are checked before anything is drawn:
 | | `--nx` | 1 to 4 |
 | | `--count` | 1 to 16 |
 | | `--le` (um) | 0.9 for npn13G2, 1.0 to 5.0 for npn13G2v |
-| | `--current` (mA) | positive, default 50, for the whole array |
+| | `--current` (mA) | positive, for the whole array; by default the largest current that the devices' own metal carries |
+| | `--emitter-metal` | Metal3 to TopMetal2 (Metal2 around the emitter plate carries the collector and the base) |
 | `mim_array` | `--units` | 1 to 16 |
 | | `--unit` (um) | 5 to 30 |
 | `guard_ring` | `--kind` | ptap (ntap rings are not built yet) |
 | | `--margin` (um) | 0.5 or more |
 | | `--width` (um) | 0.3 or more |
 
-Every length is on the 0.005 um drawing grid. Note that a small array can refuse the default 50 mA, because its emitter plates have no room for the vias that current needs, so give it a smaller `--current`.
+Every length is on the 0.005 um drawing grid. `cell hbt_array` refuses a current that any level of the drawn path cannot carry, the PCell's own contacts and Metal1 included, and names the largest current each terminal can take. The library call `hbt_array()` refuses only where a level that akelay draws fails, so that a block such as `pa_core` can be drawn and its shortfall listed.
 
 A bad parameter, an unknown kit or a missing or unreadable `--around` file set ends the command with exit code 2 and a message that names the bad value. No file of the output set is left behind in that case.
 
-PCells are made once per parameter set and cached as GDS files under `$AKELAY_BUILD/pcell` (default `build/pcell`). The first call of a new variant takes a few seconds.
+PCells are made once per parameter set and kit version (a hash of the kit's PCell library) and cached as GDS files under `$AKELAY_BUILD/pcell` (default `build/pcell`). KLayout writes each file under a temporary name, which is renamed only when the run is complete. The first call of a new variant takes a few seconds.
+
+## Checking a cell
+
+```
+python -m akelay check current build/pa_core --pending signoff/pending
+python -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
+```
+
+`check current` reads the GDS and the current paths stored in the pin file, holds every level (contacts and vias per level, metal widths across each path) to the process specification's DC limits, and prints the largest DC current per device that each drawn path carries. An item that fails is OPEN if its row `CELL:em:ITEM` stands in the pending list and FAIL otherwise, and a listed item that holds fails too. The command exits 1 on FAIL and 2 when it cannot run (a missing file, pending list or path). `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port.
+
+## Benches and tools
+
+These run outside CI and write their figures to the notes in `doc/`, which name each run.
+
+| script | does |
+| --- | --- |
+| `tools/pa_currents.py` | DC and RMS current of every HBT terminal and strap at full drive, per corner (`doc/pa_currents.md`) |
+| `tools/r12_timing.py` | times the 60-period transient of `benches/r12_tran.sp`; `--series FILE` reruns it with the terminal resistances (`doc/r12_transient.md`) |
+| `tools/npn_series.py` | writes a copy of an extracted pa_core with a resistor in series with every HBT terminal |
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing at and just past each current limit, the refusal of bad input, and one small good cell of each primitive through the command line. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which takes well under a minute.
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, and the measurement scripts of `tools/`. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took about 80 s on an 8-core machine (2026-12-23).

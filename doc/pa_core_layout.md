@@ -20,39 +20,67 @@ MID (Q1 collector, Q2 emitter) is labelled on TopMetal1 for probes.
 |---|---|---|
 | Q1 | `hbt_array`, 4 x npn13G2v, Nx 4, le 5 um, repeated | 9.6 um2 of emitter |
 | Q2 | same as Q1 | 9.6 um2 of emitter |
-| C2 | `mim_array`, 16 units of 30 um | 21.7 pF (19.5 pF at cap bcs) |
-| CPA | `mim_array`, 16 units of 29 um | 20.3 pF |
+| C2 | `mim_array`, 16 units of 30 um | 21.7 pF at cap typ, from the unit formula of `mim_array` (1.5 fF/um2 and 40 aF/um), which `tests/test_mim_capacitance.py` holds to ngspice at typ |
+| CPA | `mim_array`, 16 units of 29 um | 20.3 pF at cap typ, as for C2 |
 | ring | `draw_ring`, ptap1 pieces, 2 um wide | GND |
 
 ## Floorplan
 
 Q2's row sits directly above Q1's, so each Q1 collector feeds the Q2 emitter above it through one TopMetal1 plate (MID) that is as wide as the row. Q1's emitter strap on TopMetal1 runs out of the ring to the left, to CPA's top plates and the GND pin, and to the right, to C2's top plates. A via stack from Metal1 to TopMetal1 ties the ring to that strap. Q2's base strap leaves the ring to the right on Metal2 and steps down to C2's bottom plate on Metal5. Both MIM arrays lie 10 um outside the ring.
 
+## The collector path of one device
+
+The PCell's Metal2 emitter plate covers the collector fingers, so the collector current must leave on Metal1. Each finger ends at the PCell's collector bar at the top, where the generator's Via1 band lifts the current to Metal2. The generator adds three more paths that stay clear of the PCell's own shapes:
+
+- a Metal1 extension under each finger, down to 0.18 um above the base bar, with a Via1 exit into a Metal2 bar below the plate (2.29 um tall, between the base Metal2 and the plate);
+- the two outer fingers widened outward by 2.5 um on Metal1, with a Metal2 column over each beside the plate and Via1 along it;
+- the bottom bar joined to both columns, which rise to the collector band above the bar.
+
+Each finger is fed by its own contacts and drains at both ends. The current check splits it by the resistance of the drawing (finger Metal1 at 110 mohm per square, 9 ohm per Via1), and the inner finger pairs, 0.64 um wide, set the limit. With the 48 Via1 above the top end and 2 at each inner bottom exit, 80 % of an inner finger's current leaves at the top, so the path carries 3.18 mA per device. The bottom exits are bounded by the base bar, which leaves room for one row of Via1.
+
 ## Straps
 
-Design review R7 puts Q1's DC current at full drive near 43 mA with le 5 um, so Q1's emitter, MID and Q2's collector are sized for 50 mA until `pa_tran` prints its own currents. The base straps are sized for 5 mA. Each strap is sized as if its whole current left at one end of the row, and each via level for the current of one device (12.5 mA, and 1.25 mA in the base). The limits are the DC figures of the process specification, Section 2.15.
+Straps, vias and Metal2 columns are sized for 1.25 times the greatest DC current of each terminal at full drive, over the corners and time steps of the schematic runs in doc/pa_currents.md. The figures below are printed by `make current` (`python -m akelay check current build/pa_core --pending signoff/pending`) on the layout of this commit, run on 2026-12-23. The check reads every width and via count from the drawn shapes and holds them to the DC limits of the process specification, Section 2.15. A strap along a row is held as if the whole current left at one end.
 
-| Strap | Metal | Width (um) | Needed (um) | Vias per device (needed) |
+| Path | Level | Drawn | Sizing current | Holds |
 |---|---|---|---|---|
-| Q1 and Q2 emitter | TopMetal1 | 5.56 | 3.335 | Via2 to Via4 209 (32), TopVia1 60 (9) |
-| Q1 collector, MID side | TopMetal1 | 3.335 | 3.335 | Via1 38 (32), Via2 to Via4 133 (32), TopVia1 30 (9) |
-| MID plate | TopMetal1 | 56.64 | 3.335 | |
-| Q2 collector, RFOUT | TopMetal2 | 3.125 | 3.125 | Via1 38 (32), Via2 to Via4 114 (32), TopVia1 30 (9), TopVia2 4 (2) |
-| Q1 and Q2 base | Metal2 | 2.5 | 2.5 | Via1 17 (4) |
-| GND out of the ring | TopMetal1 | 5.56 | 3.335 | |
+| Q1 emitter, GND bar | TopMetal1 | 5.56 um | 55.57 mA | 83.4 mA |
+| Q1 collector channel (MID side) | TopMetal1 | 3.705 um | 55.57 mA | 55.58 mA |
+| MID plate | TopMetal1 | 61.64 um | 55.57 mA | 924.6 mA |
+| Q2 emitter | TopMetal1 | 5.56 um | 53.29 mA | 83.4 mA |
+| Q2 collector, RFOUT | TopMetal2 | 3.335 um | 53.29 mA | 53.36 mA |
+| Q1 base, B1 | Metal2 | 2.32 um | 4.635 mA | 4.64 mA |
+| Q2 base, VB2 | Metal2 | 9.35 um | 18.70 mA | 18.70 mA |
 
-The generator refuses to draw a strap or a via array below these figures. The widths and counts come from `python -m akelay block pa_core`, and they change only with the generator.
+Per device of Q1 the levels of each terminal are as follows (Q2 is the same apart from its TopVia2 and its base current).
+
+| Terminal | Level | Drawn per device | Current at the sizing current | Holds |
+|---|---|---|---|---|
+| Emitter | PCell contacts (long contacts counted as squares at their pitch) | 60 | 13.89 mA | 18.0 mA |
+| Emitter | PCell Via1 | 52 | 13.89 mA | 20.8 mA |
+| Emitter | Via2, Via3, Via4 over the plate | 209 each | 13.89 mA | 83.6 mA |
+| Emitter | TopVia1 over the plate | 60 | 13.89 mA | 84.0 mA |
+| Collector | PCell contacts | 128 | 0.109 mA each | 0.3 mA each |
+| Collector | PCell Metal1, inner finger top | 0.64 um | 2.79 mA | 0.64 mA (fails) |
+| Collector | Via1 at each inner finger bottom | 2 | 0.68 mA | 0.80 mA |
+| Collector | bottom bar and side columns, Metal2 | 2.29 um | 4.07 mA | 4.58 mA |
+| Collector | Via1 band over the bar | 38 | 13.89 mA | 15.2 mA |
+| Collector | Metal2 column to the channel | 14.36 um | 13.89 mA | 28.7 mA |
+| Collector | Via2 to TopVia1 under the channel | 240, 240, 240, 48 | 13.89 mA | 67.2 mA and more |
+| Base | PCell contacts | 128 | 1.16 mA | 38.4 mA |
+| Base | PCell Metal1 fingers | 1.36 um | 1.16 mA | 1.36 mA |
+| Base | Via1 band, Metal2 column | 17, 8.07 um | 1.16 mA | 6.8 mA |
+
+Two levels fail and are listed in signoff/pending, so `make current` ends OPEN. The PCell's collector fingers carry 3.18 mA per device against 10.66 mA at full drive (`pa_core:em:collector_path`). Q2's base fingers carry 1.36 mA per device against 3.74 mA, a figure that grows as the simulator's step shrinks, so that level is filed under `unbuilt:check:strap_current` until `pa_tran` gives it. The generator refuses a cell where any level that it draws fails.
 
 ## Measured
 
 | Figure | Value | Run |
 |---|---|---|
-| Core area (bounding box) | 45,038 um2 (345.0 um x 130.5 um) | `signoff run signoff/pa.toml`, figure pa_core.area_um2 |
-| Wall time of `make gds` from an empty build/ | 20.3 s | `rm -rf build; time make gds`, 2026-12-23, nproc 8, PCells made afresh by KLayout |
-| Wall time of the whole `signoff run signoff/pa.toml` | 36.3 s | `time signoff run signoff/pa.toml` right after, 2026-12-23, nproc 8 (faults took 23 s of it) |
+| Core area (bounding box) | 45,038 um2 (345.0 um x 130.5 um) | `signoff run signoff/pa.toml`, figure pa_core.area_um2, 2026-12-23 |
 
-These were single runs on a machine with 8 cores, so the time on a 2-core CI machine will be longer. The 60-period transient of the extracted core (design review R12) is recorded in the R12 transient note beside this one.
+The wall times of `make gds` and of the whole `signoff run`, and the time of `make test`, are recorded in the closing note of each change, because they depend on the machine and its load. The 60-period transient of the extracted core (design review R12) and the series resistance of every HBT terminal are in the R12 transient note beside this one.
 
 ## Extraction
 
-Magic's extraction gives the core 36 wire resistors and 37 capacitors, but no resistance in the wires that reach an npn13G2v (signoff notes this for every npn). Every HBT terminal therefore sits on the main node of its net, and the strap resistance between the devices is missing from the extracted netlist. The emitter degeneration of the straps and the current sharing between the four devices of each transistor are not seen by any bench until this changes.
+Magic's extraction gives the core 36 wire resistors and 37 capacitors, but no resistance in the wires that reach an npn13G2v (signoff notes this for every npn). Every HBT terminal therefore sits on the main node of its net. `make terminals` computes the series resistance of each terminal from the drawing, and `tools/npn_series.py` adds it to the extracted netlist. On the R12 bench it lowers the currents by 3.6 to 3.8 %, so the spec benches must carry it until extraction does.

@@ -15,20 +15,20 @@ The deck runs pa_core at the typical corner (hbt_typ, cap_typ, res_typ, 27 C) wi
 | Output network | `benches/pa_network_q40.inc`, the network of Power Amplifiers, Table 16.2, last row, with the Q = 40 series resistance at 2.44 GHz in every inductor |
 | Load | 50 ohm |
 
-With VB1 at 0.80 V the core draws 9.95 mA from VPA at rest on both netlists. The chapter's 5.67 mA was for le 2.5 um devices. The network values are the chapter's, designed for 69.7 fF of collector capacitance, and they are not re-tuned for le 5 um. The output power below is therefore a testbench figure and not a design figure.
+With VB1 at 0.80 V the core draws 9.954 mA from VPA at rest on both netlists. This is the operating point that `benches/r12_tran.sp` computes before its transient, printed on 2026-12-23 by `python3 tools/r12_timing.py` on the extracted netlist df2f713c618d and by the same command with `--netlist build/pa_core.spice` on the schematic netlist ceceef0f2c40. The chapter's 5.67 mA was for le 2.5 um devices. The network values are the chapter's, designed for 69.7 fF of collector capacitance, and they are not re-tuned for le 5 um. The output power below is therefore a testbench figure and not a design figure.
 
-We checked the include against Table 16.2 with an AC run of the network alone (1 A into the collector in parallel with 69.7 fF, VPA grounded, 50 ohm load). The collector sees 85.0 + j0.1 ohm at 2.44 GHz, the network efficiency is 93.2 %, and the 2f0 and 3f0 rejections are -65.9 dB and -62.1 dB. The table gives 93.2 %, -66.3 dB and -62.2 dB.
+We checked the include against Table 16.2 with `benches/network_ac.sp`, an AC run of the network alone (1 A into the collector in parallel with 69.7 fF, VPA grounded, 50 ohm load). Rejection there is the output voltage at 2f0 and 3f0 against that at f0 for the same collector current. The deck was run on 2026-12-23 with `ngspice -b network_ac.sp` in a folder holding the deck, `benches/pa_network_q40.inc` and the kit's `.spiceinit`. The collector sees 84.96 + j0.11 ohm at 2.44 GHz, the network efficiency is 93.24 %, and the 2f0 and 3f0 rejections are -65.94 dB and -62.14 dB. The table gives 93.2 %, -66.3 dB and -62.2 dB.
 
 ## Running the measurement
 
-`tools/r12_timing.py` copies the deck, the network, the netlist (as `pa_core.spice`) and the kit's `.spiceinit` from `$PDK_ROOT` into a new folder under the system temporary directory. It runs `ngspice -b` there with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and the deck sets `num_threads=1`. The wall time of the transient is taken between two `shell date` lines around the `tran` command, so loading the models and measuring are left out. The script also prints the `rusage` figures of the transient and counts the elements of pa_core, with any subcircuit defined in the same file expanded. `--netlist`, `--periods` and `--steps` select the netlist, the number of periods and the steps per period. No waveform file is written.
+`tools/r12_timing.py` copies the deck, the network, the netlist (as `pa_core.spice`) and the kit's `.spiceinit` from `$PDK_ROOT` into a new folder under the system temporary directory. It runs `ngspice -b` there with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and the deck sets `num_threads=1`. The wall time of the transient is taken between two `shell date` lines around the `tran` command, so loading the models and measuring are left out. The script also prints the `rusage` figures of the transient and counts the elements of pa_core, with any subcircuit defined in the same file expanded. An element whose letter the count does not know (K or B, for example) stops the script with the line that holds it. Outside the timed part, the deck computes the operating point with no drive and prints the VPA current, and after the transient it runs ngspice's `fourier` command over the last period as a second calculation of the fundamental. These two steps were added after the timing runs of the tables below were made. `--netlist`, `--periods` and `--steps` select the netlist, the number of periods and the steps per period. `--series FILE` runs the bench twice, on the netlist as given and on a copy with a resistor in series with every C, B and E terminal of each npn13G2v, written by `tools/npn_series.py` from a JSON file of terminal resistances. It then prints the change in Pout, in the mean VPA current and in the rest current, and marks a change larger than 0.2 dB or 2 %. No waveform file is written.
 
 The netlists were:
 
 - extracted: `build/extracted/pa_core.spice` from `signoff extract signoff/pa.toml pa_core`, sha256 f5526cebd166
 - schematic: `build/pa_core.spice` from `python -m akelay block pa_core`, sha256 ceceef0f2c40
 
-Every run was made on 2026-12-23 (UTC, machine clock) with ngspice-45 on a machine with `nproc` = 8. Other jobs of the project (pytest, KLayout PCell runs, and signoff DRC and LVS runs) were active on other cores, with a one-minute load average of 1.2 to 1.7. None of our own jobs ran beside a measurement.
+Every run was made on 2026-12-23 (UTC, machine clock) with ngspice-45 on a machine with `nproc` = 8. Beside the timing runs of the tables below, other jobs of the project ran on other cores of the same machine: pytest, KLayout PCell runs, and signoff DRC and LVS runs, with a one-minute load average of 1.2 to 1.7. Beside the two runs that printed the rest current and the `fourier` figures, one ngspice transient of `tools/pa_currents.py` and KLayout PCell runs of other jobs were active, with a load average of 0.9 to 1.0.
 
 ## Results
 
@@ -63,7 +63,7 @@ The output power is the fundamental of v(out) over a 10-period window, from inte
 | Mean VPA current, periods 51 to 60 | 27.15 mA | 27.44 mA |
 | Mean VPA current, periods 41 to 50 | 27.21 mA | 27.49 mA |
 
-As a second calculation, ngspice's `fourier` command over the last period, added to a scratch copy of the deck, gives 11.294 dBm on the extracted netlist.
+As a second calculation, ngspice's `fourier` command over the last period (period 60) gives 11.292 dBm on the extracted netlist df2f713c618d and 11.324 dBm on the schematic netlist. These come from the two runs of 2026-12-23 named under Testbench, whose integral figures for periods 51 to 60 are 11.291 dBm and 11.333 dBm.
 
 ## Repeat on the committed layout
 
@@ -94,15 +94,44 @@ The following single runs on the extracted netlist change one setting of the com
 
 At T/50 about a fifth of the timepoints are rejected. Halving the step moves Pout by -0.04 dB and the supply current by -0.7 %, and a quarter step moves them by -0.06 dB and -2.1 %.
 
+## Terminal resistance from the drawing
+
+Magic extracts no resistance in the wires to an npn13G2v, so in the extracted netlist every terminal of Q1 and Q2 sits on its port net (pending row `pa_core:extraction:npn_wires`). We computed the series resistance of each terminal from the drawn layout with `make terminals`, which runs `python -m akelay check terminals build/pa_core --json build/pa_core.terminals.json`. For every device it adds the via resistance of the process specification over the via count of each level that akelay draws (Via1 band, the Via2 to TopVia2 stacks) and the sheet resistance times the squares of each Metal2 column and strap, read from the drawn widths. A strap shared by the four devices of a row is split at the device centres, and each piece is counted once for every device whose current it carries, so that with equal currents each device sees its own DC drop. The PCell's own contacts, Metal1 and emitter Via1 are taken to belong to the device model and are left out. Q1's emitter and base leave their straps at the left end (GND and B1 pins) and Q2's base at the right end (VB2 pin). RFOUT covers Q2's whole collector strap, and its current is taken to leave at the left end. Each Q1 collector and the Q2 emitter above it share the MID plate between them. The emitter stack of one device was worked by hand in `tests/test_hbt_current.py` (209 of each of Via2 to Via4 and 60 TopVia1 over the 9.36 um by 5.56 um plate, 0.1659 ohm), and the check gives the same figure.
+
+Devices are numbered from the left end of each row.
+
+| Device | C (ohm) | B (ohm) | E (ohm) |
+|---|---|---|---|
+| Q1 device 1 | 0.412 | 2.409 | 0.326 |
+| Q1 device 2 | 0.411 | 4.203 | 0.479 |
+| Q1 device 3 | 0.411 | 5.398 | 0.581 |
+| Q1 device 4 | 0.412 | 5.996 | 0.632 |
+| Q2 device 1 | 0.666 | 1.887 | 0.179 |
+| Q2 device 2 | 0.822 | 1.739 | 0.179 |
+| Q2 device 3 | 0.926 | 1.442 | 0.179 |
+| Q2 device 4 | 0.978 | 0.997 | 0.179 |
+
+`python3 tools/r12_timing.py --series build/pa_core.terminals.json` then ran the bench of this note on the extracted netlist of the committed layout (sha256 0254a6f40950), without and with these resistors, on 2026-12-23 with a load average of 1.0. The terminal file had sha256 bdeae9b421d8.
+
+| At the typical corner | Without | With the terminal resistors | Change |
+|---|---|---|---|
+| Rest current from VPA, no drive | 9.954 mA | 9.574 mA | -3.8 % |
+| Pout at 0 dBm available, periods 51 to 60 | 11.198 dBm | 11.222 dBm | +0.024 dB |
+| Mean VPA current, periods 51 to 60 | 26.72 mA | 25.75 mA | -3.6 % |
+| Resistors, nodes, circuit equations | 36, 30, 156 | 60, 54, 180 | |
+| Wall seconds per period | 0.0096 | 0.0096 | |
+
+The output power hardly moves, but both currents change by more than 2 %, mostly through the emitter resistance of Q1 (0.33 to 0.63 ohm, about 1 mV at the rest current of one device). The spec benches must therefore carry these resistors until extraction does. No spec bench exists yet, so the rule is written into the pending row `pa_core:extraction:npn_wires`, and `pa_tran` and `pa_sp` must be run on a netlist that `tools/npn_series.py` has written from the extraction and the terminal file.
+
 ## What this means for R12
 
 - The review assumed 11.7 s per 60-period extracted transient. On the present core we measure about 1.1 s, so the 260 transients of 60 periods that R12 counts take under 5 minutes of CPU time.
 - The cost per period holds over a long run (0.019 s per period over 300 periods), so a held drive step costs in proportion to its length.
-- The step of `pa_tran` should be fixed before the drive steps are sized, because T/50 against T/200 changes the output by 0.06 dB and the time by a factor of 2.4.
+- The step of `pa_tran` should be fixed before the drive steps are sized, because T/50 against T/200 changes the output by 0.06 dB and the time by a factor of 2.4. At full drive the DC currents of the HBT model do not settle as the step is made smaller (doc/pa_currents.md), and the step must be chosen with that in view.
 - With ideal bias, the two 10-period windows agree within 0.001 dB, and so do the 60-period and the 300-period runs. The drift that R6 describes comes from the bias generator, which is not in the core yet, so these runs say nothing about it.
 
 ## Limits
 
 - The core does not yet contain CIN, RT, C1, RD or the bias generator, nor their wiring. The time must be measured again on the finished core, and that run is the one R12 asks for.
-- In this extraction every HBT terminal sits on the main node of its net (mid, B1, RFOUT, VB2 and GND). The 36 wire resistors join those nodes to the nodes where the MIM and coupling capacitors land, so no strap resistance is in series with an HBT. An extraction that splits the device terminals will add nodes and time.
+- In this extraction every HBT terminal sits on the main node of its net (mid, B1, RFOUT, VB2 and GND). The 36 wire resistors join those nodes to the nodes where the MIM and coupling capacitors land, so no strap resistance is in series with an HBT. An extraction that splits the device terminals will add nodes and time. The terminal resistance computed from the drawing stands in for it (section above), and adds 24 nodes and 24 equations at no measurable cost in time.
 - Other jobs were running, and the time of one run spread by about 40 % between repeats. The medians are the figures to use.
