@@ -297,7 +297,9 @@ def read(stem):
     cell.pins = pins
     cell.unpinned = set(unpinned)
     current = info.get("current_paths")
-    if isinstance(current, dict):
+    if current is not None and not (isinstance(current, dict) and isinstance(current.get("items"), list)):
+        raise CellError(f"{paths[2]} holds current paths that are not a table of items")
+    if current is not None:
         cell.paths = current.get("items", [])
         cell.currents = current.get("currents", {})
         cell.required = current.get("required", {})

@@ -252,8 +252,8 @@ change.
        PCell's Metal1 fingers to the bar at their top end, about 2.6 mA per
        device at 1 mA/um, while the PA draws about 11 mA per device at full
        drive. The generator never looked below the Metal2 emitter plate, and
-       an Nx 1 array asked for 5 mA was drawn with emitter vias and contacts
-       for 2.4 mA.
+       an Nx 1 array asked for 5 mA was drawn with seven emitter Via1
+       (2.8 mA) and emitter contacts for 2.4 mA.
      - Every finger gets a Via1 exit at its bottom end under a Metal2 bar
        that leaves the plate on both sides, and the outer fingers are widened
        outward by 2.5 um with a Metal2 column over each. ``hbt_array`` reads

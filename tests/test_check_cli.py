@@ -128,3 +128,16 @@ def test_halved_gnd_bar_fails_the_current_check(patched_core, tmp_path):
                          cwd=patched_core, env=environment, capture_output=True, text=True, timeout=600)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "pa_core:em:gnd_strap" in run.stdout.splitlines()[-1]
+
+
+def test_ring_around_garbled_paths_fails(q1, tmp_path):
+    stem = tmp_path / "q1"
+    for source, target in zip(file_set(q1), file_set(stem)):
+        shutil.copy(source, target)
+    pins = stem.with_suffix(".pins.json")
+    info = json.loads(pins.read_text())
+    info["current_paths"] = ["not", "a", "table"]
+    pins.write_text(json.dumps(info))
+    run = check_refused(tmp_path, ["cell", "guard_ring", "--around", stem, "--out", tmp_path / "ring"],
+                        "current paths")
+    check_one_line(run)

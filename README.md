@@ -103,4 +103,4 @@ These run outside CI and write their figures to the notes in `doc/`, which name 
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, and the measurement scripts of `tools/`. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took about 80 s on an 8-core machine (2026-12-23).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, and the measurement scripts of `tools/`. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 79 to 93 s on an 8-core machine (2026-12-23).

@@ -1,6 +1,6 @@
 # Terminal currents of the PA core at full drive
 
-The straps of Q1 and Q2 in pa_core are sized for 50 mA, from an estimate of about 43 mA of DC current in Q1 at full drive that no run stood behind. This note gives the simulated DC and RMS current of every HBT terminal and of every strap of the core at full drive (+8 dBm available), at the typ, ws and bs corners. The straps are to be sized from the worst-corner DC current with a margin, so the figures are printed to 0.1 uA.
+The straps of Q1 and Q2 in pa_core were once sized for 50 mA, from an estimate of about 43 mA of DC current in Q1 at full drive that no run stood behind. This note gives the simulated DC and RMS current of every HBT terminal and of every strap of the core at full drive (+8 dBm available), at the typ, ws and bs corners. pa_core now sizes each strap for 1.25 times the greatest DC figure of the last table below (`FULL_DRIVE_MA` in `akelay/blocks/pa_core.py`), and `make current` holds every drawn level to that current. The schematic netlist of pa_core is the same before and after that change, which the rebuilt check of signoff holds, so the figures apply to both.
 
 The figures come from the schematic with ideal bias and the off-chip network of the R12 note (doc/r12_transient.md), so they are testbench figures. They also depend on the simulator's time step at ws, by more than any margin we would choose, and the section on the time step below must be read before they are used.
 
