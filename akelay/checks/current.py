@@ -232,36 +232,33 @@ def _fingers(shapes, entry):
         raise CurrentError(f"{entry['label']}: the collector fingers have no via at either end")
     top_voltage = numerator / denominator
 
-    results = []
+    results, falling = [], 0.0
     for number, (feed, (top_width, bottom_width, _), below, chain) in enumerate(
             zip(feeds, widths, vias_below, chains)):
         fed = len(feed) * current
-        down = (chain[1] + top_voltage) / chain[0] if chain else 0.0
+        down = max((chain[1] + top_voltage) / chain[0], 0.0) if chain else 0.0
         up = fed - down
+        falling += down
         where = f"finger {number + 1}"
         results.append(_result(entry, "Metal1", max(up, 0.0), top_width * _limit("Metal1"),
                                where=f"{where} top, {top_width:.3f} um", source="pcell"))
         if chain:
-            results.append(_result(entry, "Metal1", max(down, 0.0), bottom_width * _limit("Metal1"),
+            results.append(_result(entry, "Metal1", down, bottom_width * _limit("Metal1"),
                                    where=f"{where} bottom, {bottom_width:.3f} um", source="pcell"))
-            results.append(dict(_result(entry, "Via1", max(down, 0.0), below * _limit("Via1"),
-                                        where=f"{where} bottom, {below} cuts", group=entry["exit_group"],
-                                        source="fixed"), where="bottom via"))
+            results.append(_result(entry, "Via1", down, below * _limit("Via1"), where=f"{where} bottom, {below} cuts",
+                                   group=entry["exit_group"], source="fixed"))
     rising = top_voltage * conductance_top
     results.append(_result(entry, "Via1", rising, vias_above * _limit("Via1"), None, f"top, {vias_above} cuts",
                            group=entry["exit_group"], source="sized"))
     results.append(_result(entry, "Cont", current, _limit("Cont"), None, f"{total} contacts", source="pcell"))
 
     # Metal2 that takes the bottom exits to the sides, each cut held to every bottom current
-    falling = sum(result["unit"] for result in results if result.get("where") == "bottom via")
     for key, what in (("bar_cuts", "bottom bar"), ("column_cuts", "side column")):
         for number, segment in enumerate(entry.get(key, [])):
             width = shapes.covered("Metal2", *segment)
             results.append(_result(entry, "Metal2", falling, width * _limit("Metal2"),
                                    where=f"{what} {number + 1}, {width:.3f} um", group=entry["exit_group"],
                                    source="fixed"))
-    for result in results:
-        result.pop("where", None)
     return results
 
 

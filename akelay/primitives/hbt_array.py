@@ -267,8 +267,14 @@ def _draw(device, nx, count, le, current_ma, base_current_ma, emitter_metal, col
                                          **geometry), device=index))
 
         def wire(terminal, kind, label, **geometry):
+            """One level of the terminal's wiring out to its strap, for the series resistance."""
             entry = paths.item(kind, f"device {index + 1} {label}", terminal, 1.0, "series", "sized", **geometry)
             series.setdefault(f"{terminal}/{index}", []).append(dict(entry, weight=1))
+
+        def level(kind, label, terminal, group, source, **geometry):
+            """A level that both carries the device's current and adds to its terminal resistance."""
+            add(kind, label, terminal, device_share, group, source, **geometry)
+            wire(terminal, kind, label, **geometry)
 
         device_share = 1 / count
         plate = box(bars["E"])
@@ -281,8 +287,7 @@ def _draw(device, nx, count, le, current_ma, base_current_ma, emitter_metal, col
             add("vias", "emitter contacts", "E", device_share, "emitter_path", "pcell", layer="Cont", boxes=emitters)
         add("vias", "emitter Via1", "E", device_share, "emitter_path", "pcell", layer="Via1", boxes=emitters)
         for via in kit.VIAS[1:kit.METALS.index(emitter_metal)]:
-            add("vias", f"emitter {via}", "E", device_share, "emitter_vias", "fixed", layer=via, boxes=[plate_list])
-            wire("E", "vias", f"emitter {via}", layer=via, boxes=[plate_list])
+            level("vias", f"emitter {via}", "E", "emitter_vias", "fixed", layer=via, boxes=[plate_list])
 
         # collector: Metal1 band, Via1, Metal2 column to the channel
         band = box(bars["C"], cy0, c_band_top)
@@ -291,20 +296,16 @@ def _draw(device, nx, count, le, current_ma, base_current_ma, emitter_metal, col
         cell.rect(kit.METAL2, box(bars["C"], cy0, c1, side_x0, side_x1))
         if len(collector_levels) > 1:
             route.via_stack(cell, box(bars["C"], c0, c1, side_x0, side_x1), "Metal2", collector_metal)
-        add("vias", "collector band Via1", "C", device_share, "collector_vias", "sized", layer="Via1",
-            boxes=[listed(band)])
+        level("vias", "collector band Via1", "C", "collector_vias", "sized", layer="Via1", boxes=[listed(band)])
         add("cut", "collector Metal2 column", "C", device_share, "collector_vias", "sized", metal="Metal2",
             segment=[[x + side_x0 - 0.5, y + c0 - 0.05], [x + side_x1 + 0.5, y + c0 - 0.05]])
-        for via in kit.VIAS[1:kit.METALS.index(collector_metal)]:
-            add("vias", f"collector {via}", "C", device_share, "collector_vias", "sized", layer=via,
-                boxes=[listed(box(bars["C"], c0, c1, side_x0, side_x1))])
-        wire("C", "vias", "collector band Via1", layer="Via1", boxes=[listed(band)])
         rise = (kit.snap((cy0 + c_band_top) / 2), c0)
         if rise[1] > rise[0]:
             wire("C", "run", "collector Metal2 column", metal="Metal2", axis="y",
                  box=listed(box(bars["C"], rise[0], rise[1], side_x0, side_x1)))
         for via in kit.VIAS[1:kit.METALS.index(collector_metal)]:
-            wire("C", "vias", f"collector {via}", layer=via, boxes=[listed(box(bars["C"], c0, c1, side_x0, side_x1))])
+            level("vias", f"collector {via}", "C", "collector_vias", "sized", layer=via,
+                  boxes=[listed(box(bars["C"], c0, c1, side_x0, side_x1))])
 
         # collector fingers: Metal1 beside the outer ones, a Via1 exit below each, Metal2 around the plate
         if fingers:
@@ -356,30 +357,23 @@ def _draw(device, nx, count, le, current_ma, base_current_ma, emitter_metal, col
         if len(base_levels) > 1:
             route.via_stack(cell, box(bars["B"], b0, b1), "Metal2", base_metal)
         base_fingers = _base_fingers(device_cell, bars)
-        if base_fingers:
-            add("vias", "base contacts", "B", device_share, "base_path", "pcell", layer="Cont",
-                boxes=[listed(box(finger, by1)) for finger in base_fingers])
-        else:
-            add("vias", "base contacts", "B", device_share, "base_path", "pcell", layer="Cont",
-                boxes=[listed(box(bars["B"]))])
+        contact_boxes = [box(finger, by1) for finger in base_fingers] or [box(bars["B"])]
+        add("vias", "base contacts", "B", device_share, "base_path", "pcell", layer="Cont",
+            boxes=[listed(contact) for contact in contact_boxes])
         if base_fingers and bottom:
             middle = (by1 + bottom[0]) / 2
             add("cut", "base fingers", "B", device_share, "base_path", "pcell", metal="Metal1",
                 segment=[[x + bx0 - 0.1, y + middle], [x + bx1 + 0.1, y + middle]])
-        add("vias", "base band Via1", "B", device_share, "base_vias", "sized", layer="Via1",
-            boxes=[listed(box(bars["B"], b_band_bottom, base_top))])
+        level("vias", "base band Via1", "B", "base_vias", "sized", layer="Via1",
+              boxes=[listed(box(bars["B"], b_band_bottom, base_top))])
         add("cut", "base Metal2 column", "B", device_share, "base_vias", "sized", metal="Metal2",
             segment=[[x + bx0 - 0.5, y + b1 + 0.05], [x + bx1 + 0.5, y + b1 + 0.05]])
-        for via in kit.VIAS[1:kit.METALS.index(base_metal)]:
-            add("vias", f"base {via}", "B", device_share, "base_vias", "sized", layer=via,
-                boxes=[listed(box(bars["B"], b0, b1))])
-        wire("B", "vias", "base band Via1", layer="Via1", boxes=[listed(box(bars["B"], b_band_bottom, base_top))])
         fall = (b1, kit.snap((b_band_bottom + base_top) / 2))
         if fall[1] > fall[0]:
             wire("B", "run", "base Metal2 column", metal="Metal2", axis="y",
                  box=listed(box(bars["B"], fall[0], fall[1])))
         for via in kit.VIAS[1:kit.METALS.index(base_metal)]:
-            wire("B", "vias", f"base {via}", layer=via, boxes=[listed(box(bars["B"], b0, b1))])
+            level("vias", f"base {via}", "B", "base_vias", "sized", layer=via, boxes=[listed(box(bars["B"], b0, b1))])
 
     # STRAPS along the row
     first = kit.snap(min(ex0, side_x0, bx0) - dx0)
