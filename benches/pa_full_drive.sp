@@ -28,10 +28,13 @@ set num_threads=1
 tran 1.02p 122.95n 118.85n 1.02p
 linearize v(xpa.b1) v(vt) v(xpa.sn) v(coll) v(vpa) v(out)
 
-* The drawn values of RT, RS and RD at the typical corner (akelay.primitives.rppd_array)
+* The drawn values of RT, RS and RD at the typical corner (akelay.primitives.rppd_array). irt is positive
+* from B1 into VT, so Q1's DC base current, which VT supplies, gives a negative irt_dc.
 let irt = (v(xpa.b1) - v(vt)) / 49.98
 let irs = v(xpa.sn) / 99.96
 let ird = (v(coll) - v(vpa)) / 10004
+meas tran vb1_dc avg v(xpa.b1) from=118.852n to=122.95n
+meas tran vt_dc avg v(vt) from=118.852n to=122.95n
 meas tran irt_dc avg irt from=118.852n to=122.95n
 meas tran irt_rms rms irt from=118.852n to=122.95n
 meas tran irs_rms rms irs from=118.852n to=122.95n

@@ -96,7 +96,7 @@ python -m akelay check terminals build/pa_core --json build/pa_core.terminals.js
 
 ## Benches and tools
 
-`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance.
+`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance.
 
 The rest run outside CI and write their figures to the notes in `doc/`, which name each run.
 

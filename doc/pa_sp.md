@@ -77,13 +77,15 @@ The same generator sizes the output network for the core's output capacitance, 3
 
 ## Currents in RT, RS and RD
 
-`benches/pa_full_drive.sp` drives the core at +8 dBm available at 2.44 GHz through LIN, with the output network and the rest bias of the table above held fixed, for 300 periods at T/400. We ran it by hand at each corner on the netlist of the signoff run above. The currents are the voltages across each resistor over its typical value, so at ws, where rppd is 10 % higher, they read about 10 % high. RT's DC current flows from VT into B1.
+`benches/pa_full_drive.sp` drives the core at +8 dBm available at 2.44 GHz through LIN, with the output network and the rest bias of the table above held fixed, for 300 periods at T/400. We ran it by hand at each corner on the netlist of the signoff run above. The currents are the voltages across each resistor over its typical value, so at ws, where rppd is 10 % higher, they read about 10 % high. The deck takes RT's current as (v(B1) - v(VT)) / 49.98, positive from B1 into VT. Its mean is negative at every corner, because Q1's DC base current flows from VT through RT into B1.
 
 | Corner | RT DC | RT RMS | RS RMS | RD RMS | Output, RMS |
 |---|---|---|---|---|---|
-| typ | 1.29 mA | 6.94 mA | 3.47 mA | 0.120 mA | 0.822 V |
-| ws | 2.67 mA | 8.68 mA | 5.70 mA | 0.135 mA | 0.832 V |
-| bs | 0.34 mA | 4.94 mA | 3.70 mA | 0.117 mA | 0.755 V |
+| typ | -1.29 mA | 6.94 mA | 3.47 mA | 0.120 mA | 0.822 V |
+| ws | -2.67 mA | 8.68 mA | 5.70 mA | 0.135 mA | 0.832 V |
+| bs | -0.34 mA | 4.94 mA | 3.70 mA | 0.117 mA | 0.755 V |
+
+An earlier version of this table gave RT's DC current without its sign. We reran the deck at each corner on 2026-12-23, on `build/pa_core.series.spice` of commit 55a977b (sha256 2b3d7bc4a7cf), with B1's and VT's mean voltages measured as well. It printed -1.293, -2.666 and -0.342 mA at typ, ws and bs, with B1's mean 65, 133 and 17 mV below VT, and every RMS figure of the table again to the digits shown.
 
 RT's segments are held to 1.25 times 8.68 mA and RS's to 1.25 times 5.70 mA as if these were DC. Both are below the 13.2 mA of four 4 um segments, whose head contacts (11 of 0.3 mA each) set the limit. RD is drawn for 0.5 mA. The bias stays fixed at its rest value in this run, so Q1's base current at full drive comes through RT from an ideal VT, as it will not once the bias generator holds Q1's current.
 
