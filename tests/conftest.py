@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 import subprocess
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from akelay import pcell  # noqa: E402
@@ -68,8 +68,7 @@ def small_cell_stem(tmp_path):
     return stem
 
 
-def rewrite_pins(stem, change):
-    path = stem.with_suffix(".pins.json")
-    info = json.loads(path.read_text())
-    change(info)
-    path.write_text(json.dumps(info))
+# CASE FILES
+def put_case(case, destination):
+    shutil.copyfile(CASES / case, destination)
+    return destination

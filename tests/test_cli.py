@@ -1,12 +1,11 @@
 import json
-import math
 import re
 
 import gdstk
 import pytest
 
 from akelay import kit
-from conftest import akelay_cli, file_set, rewrite_pins
+from conftest import CASES, akelay_cli, file_set, put_case
 
 HBT = ["cell", "hbt_array", "--nx", "1", "--count", "1", "--le", "1", "--current", "0.8"]
 MIM = ["cell", "mim_array", "--units", "1", "--unit", "5"]
@@ -141,15 +140,14 @@ def test_guard_ring_refuses_missing_around(tmp_path):
     check_refused(tmp_path, ["cell", "guard_ring", "--around", stem, "--out", tmp_path / "ring"], str(stem))
 
 
-@pytest.mark.parametrize("suffix, text", [
-    (".gds", "not a layout\n"),
-    (".spice", "* no subcircuit here\n"),
-    (".pins.json", "{\"cell\": "),
-    (".pins.json", "[]\n"),
+@pytest.mark.parametrize("suffix, case", [
+    (".gds", "layout_garbled.gds"),
+    (".spice", "netlist_without_subcircuit.spice"),
+    (".pins.json", "pins_truncated.json"),
+    (".pins.json", "pins_list.json"),
 ])
-def test_guard_ring_refuses_garbled_around(small_cell_stem, suffix, text):
-    garbled = small_cell_stem.with_suffix(suffix)
-    garbled.write_text(text)
+def test_guard_ring_refuses_garbled_around(small_cell_stem, suffix, case):
+    garbled = put_case(f"cell_files/{case}", small_cell_stem.with_suffix(suffix))
     check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
                                            "--out", small_cell_stem.with_name("ring")], garbled.name)
 
@@ -178,16 +176,16 @@ def test_block_refuses_the_name_of_a_part(tmp_path, name):
 
 
 # PIN FILE ENTRIES
-@pytest.mark.parametrize("change, named", [
-    (lambda info: info["pins"][0].pop("metal"), "pin 1 has no metal"),
-    (lambda info: info["pins"][0].update(metal="Metal9"), "Metal9"),
-    (lambda info: info["pins"][0].update(name="Z"), "'Z'"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, math.nan]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1]]), "finite"),
-    (lambda info: info.update(ports=["A", "S U B"]), "'S U B'"),
+@pytest.mark.parametrize("case, named", [
+    ("no_metal", "pin 1 has no metal"),
+    ("metal9", "Metal9"),
+    ("name_z", "'Z'"),
+    ("box_nan", "finite"),
+    ("box_short_corner", "finite"),
+    ("port_s_u_b", "'S U B'"),
 ])
-def test_guard_ring_refuses_bad_pin_entry(small_cell_stem, change, named):
-    rewrite_pins(small_cell_stem, change)
+def test_guard_ring_refuses_bad_pin_entry(small_cell_stem, case, named):
+    put_case(f"pin_entries/{case}.json", small_cell_stem.with_suffix(".pins.json"))
     run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
                                                  "--out", small_cell_stem.with_name("ring")], named)
     assert "blk.pins.json" in run.stderr
@@ -195,7 +193,7 @@ def test_guard_ring_refuses_bad_pin_entry(small_cell_stem, change, named):
 
 
 def test_guard_ring_refuses_a_netlist_that_is_not_text(small_cell_stem):
-    small_cell_stem.with_suffix(".spice").write_bytes(b"\xff\xfe\x00.subckt")
+    put_case("cell_files/netlist_not_text.spice", small_cell_stem.with_suffix(".spice"))
     run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem,
                                                  "--out", small_cell_stem.with_name("ring")], "blk.spice")
     check_one_line(run)
@@ -217,8 +215,7 @@ def test_guard_ring_net_must_tie_the_loose_port(small_cell_stem):
 
 
 def test_guard_ring_net_on_a_pinned_port(small_cell_stem):
-    rewrite_pins(small_cell_stem, lambda info: info.update(unpinned=[], pins=info["pins"] + [
-        {"name": "SUB", "metal": "Metal1", "box": [[1, 0], [2, 2]]}]))
+    put_case("pin_entries/sub_pinned.json", small_cell_stem.with_suffix(".pins.json"))
     stem = small_cell_stem.with_name("ring")
     run = akelay_cli("cell", "guard_ring", "--around", small_cell_stem, "--net", "VSS", "--out", stem)
     assert run.returncode == 0, run.stderr
@@ -227,10 +224,10 @@ def test_guard_ring_net_on_a_pinned_port(small_cell_stem):
 
 # OUTPUT FOLDERS
 def test_out_under_a_file(tmp_path):
-    (tmp_path / "some_file.txt").write_text("kept\n")
-    run = check_refused(tmp_path, [*MIM, "--out", tmp_path / "some_file.txt" / "q"], "some_file.txt")
+    blocker = put_case("cli/some_file.txt", tmp_path / "some_file.txt")
+    run = check_refused(tmp_path, [*MIM, "--out", blocker / "q"], "some_file.txt")
     check_one_line(run)
-    assert (tmp_path / "some_file.txt").read_text() == "kept\n"
+    assert blocker.read_bytes() == (CASES / "cli" / "some_file.txt").read_bytes()
 
 
 def test_around_a_folder(small_cell_stem):

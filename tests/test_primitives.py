@@ -1,3 +1,4 @@
+import json
 import math
 import re
 
@@ -6,7 +7,7 @@ import pytest
 
 import akelay
 from akelay import Cell, CellError, guard_ring, hbt_array, kit, mim_array, pcell
-from conftest import leftovers, rewrite_pins
+from conftest import CASES, leftovers, put_case
 
 
 # HBT ARRAY
@@ -89,15 +90,15 @@ def test_read_missing_file(small_cell_stem, suffix):
         akelay.read(small_cell_stem)
 
 
-@pytest.mark.parametrize("suffix, text", [
-    (".gds", "not a layout\n"),
-    (".spice", "* no subcircuit here\n"),
-    (".pins.json", "{\"cell\": "),
-    (".pins.json", "[]\n"),
-    (".pins.json", "{\"cell\": \"other\", \"ports\": [], \"pins\": []}\n"),
+@pytest.mark.parametrize("suffix, case", [
+    (".gds", "layout_garbled.gds"),
+    (".spice", "netlist_without_subcircuit.spice"),
+    (".pins.json", "pins_truncated.json"),
+    (".pins.json", "pins_list.json"),
+    (".pins.json", "pins_other_cell.json"),
 ])
-def test_read_garbled_file(small_cell_stem, suffix, text):
-    small_cell_stem.with_suffix(suffix).write_text(text)
+def test_read_garbled_file(small_cell_stem, suffix, case):
+    put_case(f"cell_files/{case}", small_cell_stem.with_suffix(suffix))
     with pytest.raises(CellError):
         akelay.read(small_cell_stem)
 
@@ -174,8 +175,7 @@ def test_mim_array_names_hold_every_parameter():
 
 
 def test_guard_ring_names_hold_every_parameter(small_cell_stem):
-    rewrite_pins(small_cell_stem, lambda info: info.update(unpinned=[], pins=info["pins"] + [
-        {"name": "SUB", "metal": "Metal1", "box": [[1, 0], [2, 2]]}]))
+    put_case("pin_entries/sub_pinned.json", small_cell_stem.with_suffix(".pins.json"))
     inner = akelay.read(small_cell_stem)
     names = {guard_ring(inner).name, guard_ring(inner, width=1.5).name, guard_ring(inner, margin=1.5).name,
              guard_ring(inner, net="VSS").name}
@@ -337,42 +337,48 @@ def test_write_removes_the_folders_it_made(tmp_path, monkeypatch):
 
 
 # PIN FILE ENTRIES
-@pytest.mark.parametrize("change, named", [
-    (lambda info: info["pins"][0].pop("metal"), "no metal"),
-    (lambda info: info["pins"][0].pop("box"), "no box"),
-    (lambda info: info["pins"][0].pop("name"), "no name"),
-    (lambda info: info["pins"][0].update(metal="Metal9"), "Metal9"),
-    (lambda info: info["pins"][0].update(metal=None), "None"),
-    (lambda info: info["pins"][0].update(name="Z"), "'Z'"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, math.nan]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, math.inf]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, "2"]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, True]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0, 1], [1, 2]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[0, 0], [1, 2], [3, 4]]), "finite"),
-    (lambda info: info["pins"][0].update(box=[[1, 0], [0, 2]]), "empty"),
-    (lambda info: info["pins"].append("A"), "not an object"),
-    (lambda info: info["pins"].clear(), "without a pin: A"),
-    (lambda info: info.update(unpinned=["Z"]), "'Z'"),
-    (lambda info: info.update(unpinned="SUB"), "wrong types"),
-    (lambda info: info.update(ports=["A", "A B"]), "'A B'"),
-    (lambda info: info.update(ports=["A", "SUB", "A"]), "repeat"),
-    (lambda info: info.update(cell="1blk"), "1blk"),
+# Every case in pin_entries is good.json with one change, so good.json must stay equal to what Cell.write gives.
+def test_pin_entry_cases_start_from_the_written_file(small_cell_stem):
+    written = json.loads(small_cell_stem.with_suffix(".pins.json").read_text())
+    assert json.loads((CASES / "pin_entries" / "good.json").read_text()) == written
+
+
+@pytest.mark.parametrize("case, named", [
+    ("no_metal", "no metal"),
+    ("no_box", "no box"),
+    ("no_name", "no name"),
+    ("metal9", "Metal9"),
+    ("metal_null", "None"),
+    ("name_z", "'Z'"),
+    ("box_nan", "finite"),
+    ("box_infinity", "finite"),
+    ("box_string", "finite"),
+    ("box_bool", "finite"),
+    ("box_three_coordinates", "finite"),
+    ("box_three_corners", "finite"),
+    ("box_inverted", "empty"),
+    ("entry_string", "not an object"),
+    ("no_pins", "without a pin: A"),
+    ("unpinned_z", "'Z'"),
+    ("unpinned_string", "wrong types"),
+    ("port_a_b", "'A B'"),
+    ("port_repeated", "repeat"),
+    ("cell_1blk", "1blk"),
 ])
-def test_read_checks_every_pin_entry(small_cell_stem, change, named):
-    rewrite_pins(small_cell_stem, change)
+def test_read_checks_every_pin_entry(small_cell_stem, case, named):
+    put_case(f"pin_entries/{case}.json", small_cell_stem.with_suffix(".pins.json"))
     with pytest.raises(CellError, match=re.escape(named)):
         akelay.read(small_cell_stem)
 
 
-@pytest.mark.parametrize("ports", [["A"], ["A", "SUB", "X"], ["SUB", "A"]])
-def test_read_checks_the_subcircuit_ports(small_cell_stem, ports):
-    rewrite_pins(small_cell_stem, lambda info: info.update(ports=ports, unpinned=[p for p in ports if p != "A"]))
+@pytest.mark.parametrize("case", ["ports_a_only", "ports_extra_x", "ports_reordered"])
+def test_read_checks_the_subcircuit_ports(small_cell_stem, case):
+    put_case(f"pin_entries/{case}.json", small_cell_stem.with_suffix(".pins.json"))
     with pytest.raises(CellError, match="subcircuit blk has ports 'A SUB'"):
         akelay.read(small_cell_stem)
 
 
 def test_read_refuses_a_netlist_that_is_not_text(small_cell_stem):
-    small_cell_stem.with_suffix(".spice").write_bytes(b"\xff\xfe\x00.subckt")
+    put_case("cell_files/netlist_not_text.spice", small_cell_stem.with_suffix(".spice"))
     with pytest.raises(CellError, match="blk.spice"):
         akelay.read(small_cell_stem)
