@@ -8,29 +8,12 @@ import pytest
 
 from akelay.analysis.stability import (SpTableError, StabilityError, delta, least_mu, mu, mu_prime,
                                        read_sp_table, rollett_k, s11_db_at)
+from conftest import CASES
 
-PAD_DECK = """L pad of 50 ohm in series and {shunt} to ground between two ports
-V1 in 0 dc 0 ac 1 portnum 1 z0 50
-R1 in out 50
-R2 out 0 100
-{capacitor}
-V2 out 0 dc 0 ac 1 portnum 2 z0 50
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-sp lin 11 0.2e9 28e9
-wrdata pad.txt S_1_1 S_1_2 S_2_1 S_2_2
-.endc
-.end
-"""
+STABILITY_CASES = CASES / "stability"
 
-# wrdata of the pad deck with C1 out 0 1p and sp lin 3 1e9 3e9, ngspice-45, columns as written
-GOOD_TABLE = """ frequency       S_1_1           S_1_1           S_1_2           S_1_2           S_2_1           S_2_1           S_2_2           S_2_2
- 1.00000000e+09  2.43980034e-01 -3.83242941e-02  4.87960068e-01 -7.66485882e-02  4.87960068e-01 -7.66485882e-02 -2.40798642e-02 -1.53297176e-01
- 2.00000000e+09  2.27542459e-01 -7.14845719e-02  4.55084919e-01 -1.42969144e-01  4.55084919e-01 -1.42969144e-01 -8.98301624e-02 -2.85938288e-01
- 3.00000000e+09  2.04571586e-01 -9.64020887e-02  4.09143172e-01 -1.92804177e-01  4.09143172e-01 -1.92804177e-01 -1.81713656e-01 -3.85608355e-01
-"""
+# table_good.txt is the wrdata of the capacitive pad deck run as sp lin 3 1e9 3e9 in ngspice-45, columns as written
+GOOD_TABLE = STABILITY_CASES / "table_good.txt"
 
 
 def pad(gain=1.0):
@@ -40,10 +23,9 @@ def pad(gain=1.0):
     return 0.25, 0.5, 0.5 * gain, 0.0
 
 
-def run_pad(folder, capacitor=""):
+def run_pad(folder, deck):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shunt = "100 ohm and 1 pF" if capacitor else "100 ohm"
-    (folder / "pad.sp").write_text(PAD_DECK.format(shunt=shunt, capacitor=capacitor))
+    shutil.copyfile(STABILITY_CASES / deck, folder / "pad.sp")
     run = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -52,12 +34,12 @@ def run_pad(folder, capacitor=""):
 
 @pytest.fixture(scope="module")
 def resistive_pad(tmp_path_factory):
-    return run_pad(tmp_path_factory.mktemp("pad"))
+    return run_pad(tmp_path_factory.mktemp("pad"), "pad_resistive.sp")
 
 
 @pytest.fixture(scope="module")
 def capacitive_pad(tmp_path_factory):
-    return run_pad(tmp_path_factory.mktemp("padc"), capacitor="C1 out 0 1p")
+    return run_pad(tmp_path_factory.mktemp("padc"), "pad_capacitive.sp")
 
 
 # HAND-WORKED TWO-PORTS
@@ -221,74 +203,42 @@ def test_capacitive_pad_from_ngspice(capacitive_pad):
     assert s22[1].imag < -0.1
 
 
-def test_columns_found_by_name(tmp_path):
-    lines = GOOD_TABLE.splitlines()
-    swapped = []
-    for line in lines:
-        tokens = line.split()
-        swapped.append(" ".join(tokens[:1] + tokens[7:9] + tokens[1:7]))
-    path = tmp_path / "swapped.txt"
-    path.write_text("\n".join(swapped) + "\n")
-    table = read_sp_table(path)
+def test_columns_found_by_name():
+    table = read_sp_table(STABILITY_CASES / "table_swapped.txt")
     assert table.s22[0] == pytest.approx(-2.40798642e-02 - 1.53297176e-01j, rel=1e-12)
     assert table.s11[2] == pytest.approx(2.04571586e-01 - 9.64020887e-02j, rel=1e-12)
 
 
-def replace_row(row, old, new):
-    def change(text):
-        lines = text.splitlines()
-        assert old in lines[row]
-        lines[row] = lines[row].replace(old, new, 1)
-        return "\n".join(lines) + "\n"
-    return change
-
-
-def drop_columns(first, last):
-    def change(text):
-        return "\n".join(" ".join(line.split()[:first] + line.split()[last:]) for line in text.splitlines())
-    return change
-
-
 GARBLED = {
-    "empty file": (lambda text: "", "is empty"),
-    "header only": (lambda text: text.splitlines()[0] + "\n", "no data rows"),
-    "no header": (lambda text: "\n".join(text.splitlines()[1:]) + "\n", "first column must be frequency"),
-    "missing S_2_2": (drop_columns(7, 9), "no column S_2_2"),
-    "S_1_2 with one column": (drop_columns(4, 5), "S_1_2 must be two adjacent columns"),
-    "frequency twice": (lambda text: "\n".join(line + " " + line.split()[0] for line in text.splitlines()),
-                        "more than once"),
-    "short row": (lambda text: text.replace(" -1.92804177e-01 -1.81713656e-01", " -1.92804177e-01", 1),
-                  ":4: 8 values under 9"),
-    "word in a row": (replace_row(2, "4.55084919e-01", "4.55O84919e-01"), ":3: .* is not a number"),
-    "underscore in a number": (replace_row(2, "4.55084919e-01", "4.55_084919e-01"), ":3: .* is not a number"),
-    "nan": (replace_row(2, "2.27542459e-01", "nan"), ":3: 'nan' is not a finite number"),
-    "minus nan": (replace_row(3, "-3.85608355e-01", "-nan"), ":4: '-nan' is not a finite number"),
-    "overflow": (replace_row(1, "4.87960068e-01", "4.8e+999"), ":2: .* is not a finite number"),
-    "repeated frequency": (replace_row(3, "3.00000000e+09", "2.00000000e+09"), ":4: frequency .* not increase"),
-    "falling frequency": (replace_row(3, "3.00000000e+09", "1.50000000e+09"), ":4: frequency .* not increase"),
-    "second header": (lambda text: text + text.splitlines()[0] + "\n", ":5: 'frequency' is not a number"),
-    "binary": (None, "not a text file"),
+    "empty": "is empty",
+    "header_only": "no data rows",
+    "no_header": "first column must be frequency",
+    "no_s22": "no column S_2_2",
+    "s12_one_column": "S_1_2 must be two adjacent columns",
+    "frequency_twice": "more than once",
+    "short_row": ":4: 8 values under 9",
+    "letter_o": ":3: .* is not a number",
+    "underscore": ":3: .* is not a number",
+    "nan": ":3: 'nan' is not a finite number",
+    "minus_nan": ":4: '-nan' is not a finite number",
+    "overflow": ":2: .* is not a finite number",
+    "repeated_frequency": ":4: frequency .* not increase",
+    "falling_frequency": ":4: frequency .* not increase",
+    "second_header": ":5: 'frequency' is not a number",
+    "binary": "not a text file",
 }
 
 
-def test_good_table_reads(tmp_path):
-    path = tmp_path / "good.txt"
-    path.write_text(GOOD_TABLE)
-    table = read_sp_table(path)
+def test_good_table_reads():
+    table = read_sp_table(GOOD_TABLE)
     assert list(table.frequency) == [1e9, 2e9, 3e9]
     assert table.s12[1] == 4.55084919e-01 - 1.42969144e-01j
 
 
 @pytest.mark.parametrize("name", GARBLED)
-def test_garbled_table_fails(tmp_path, name):
-    change, message = GARBLED[name]
-    path = tmp_path / "bad.txt"
-    if change is None:
-        path.write_bytes(b"\xff\xfe frequency \x00\x81\n")
-    else:
-        path.write_text(change(GOOD_TABLE))
-    with pytest.raises(SpTableError, match=message):
-        read_sp_table(path)
+def test_garbled_table_fails(name):
+    with pytest.raises(SpTableError, match=GARBLED[name]):
+        read_sp_table(STABILITY_CASES / f"table_{name}.txt")
 
 
 @pytest.mark.parametrize("where, message", [("missing.txt", "No such file"), (".", "directory")])
