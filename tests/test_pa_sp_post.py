@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import CASES
+
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "pa_sp_post.py"
+POST_CASES = CASES / "pa_sp_post"
 NAMES = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 
 
@@ -42,9 +45,11 @@ def unilateral(s22):
     return {"S_1_1": [0.5] * count, "S_1_2": [0.0] * count, "S_2_1": [2.0] * count, "S_2_2": s22}
 
 
-def write(folder, s22, frequency=GRID, s33=(0.1,), carrier=(2.44e9,)):
+# The sweep is built here from S22 alone because a file of it would only freeze 1391 rows of np.linspace.
+def write(folder, s22, frequency=GRID, carrier="carrier_good.txt"):
     (folder / "pa_sp_sweep.txt").write_text(table(unilateral(s22), frequency))
-    (folder / "pa_sp_carrier.txt").write_text(table({"S_3_3": list(s33)}, list(carrier)))
+    if carrier:
+        shutil.copyfile(POST_CASES / carrier, folder / "pa_sp_carrier.txt")
 
 
 def post(folder, carrier="2.44e9", **extra):
@@ -77,7 +82,7 @@ def test_just_below_one(tmp_path):
 
 
 def test_s11_at_the_carrier(tmp_path):
-    write(tmp_path, s22_with({}), s33=(complex(0.06, -0.08),))
+    write(tmp_path, s22_with({}), carrier="carrier_s11_angled.txt")
     assert figures(post(tmp_path))["s11_db"] == pytest.approx(20 * math.log10(0.1), abs=1e-4)
 
 
@@ -89,9 +94,9 @@ def test_missing_tables_fail(tmp_path):
 
 
 def test_garbled_sweep_fails(tmp_path):
-    write(tmp_path, s22_with({}))
-    path = tmp_path / "pa_sp_sweep.txt"
-    path.write_text(path.read_text().replace("2.00000000e+00", "2.0O000000e+00", 1))
+    # three rows are enough, because the letter O on the first row stops the read before the grid is compared
+    shutil.copyfile(POST_CASES / "sweep_garbled.txt", tmp_path / "pa_sp_sweep.txt")
+    shutil.copyfile(POST_CASES / "carrier_good.txt", tmp_path / "pa_sp_carrier.txt")
     done = post(tmp_path)
     assert done.returncode == 1
     assert "not a number" in done.stderr
@@ -115,18 +120,17 @@ def test_sweep_within_the_tolerance_passes(tmp_path):
     assert figures(post(tmp_path))["mu_min"] == pytest.approx(1 / 0.99, rel=1e-5)
 
 
-@pytest.mark.parametrize("carrier, s33", [((2.48e9,), (0.1,)), ((2.44e9 * (1 + 3e-9),), (0.1,)),
-                                          ((2.44e9, 2.48e9), (0.1, 0.1)), ((2.44e9,), (0.0,))])
-def test_carrier_table_refused(tmp_path, carrier, s33):
-    write(tmp_path, s22_with({}), s33=s33, carrier=carrier)
+@pytest.mark.parametrize("carrier", ["carrier_2p48ghz.txt", "carrier_just_off.txt", "carrier_two_rows.txt",
+                                     "carrier_zero_s11.txt"])
+def test_carrier_table_refused(tmp_path, carrier):
+    write(tmp_path, s22_with({}), carrier=carrier)
     done = post(tmp_path)
     assert done.returncode == 1
     assert "carrier" in done.stderr or "zero" in done.stderr
 
 
 def test_carrier_table_missing_fails(tmp_path):
-    write(tmp_path, s22_with({}))
-    (tmp_path / "pa_sp_carrier.txt").unlink()
+    write(tmp_path, s22_with({}), carrier=None)
     assert post(tmp_path).returncode == 1
 
 
@@ -162,14 +166,13 @@ def test_deck_on_the_schematic_biases_and_writes_both_tables(tmp_path):
     (tmp_path / "pa_core.spice").write_text(ammeter_core())
     deck = (ROOT / "benches" / "pa_sp.sp").read_text()
     title, body = deck.split("\n", 1)
-    header = "\n".join([".lib cornerHBT.lib hbt_typ", ".lib cornerCAP.lib cap_typ", ".lib cornerRES.lib res_typ",
-                        ".temp 27", ".param vdd=2.0 f0=2.44e9", ".include pa_core.spice"])
+    header = (POST_CASES / "deck_header.inc").read_text().rstrip("\n")
+
     # Q1's collector current read from its own four ammeters, apart from the deck's sum at RFOUT and VB2
-    collectors = " + ".join(f"i(v.xa.vq1_{index}_c)" for index in range(4))
+    collectors = (POST_CASES / "q1_collectors.inc").read_text().rstrip("\n")
     rest = "print rest_iq1_ma rest_mid_v rest_vt_v rest_vb2_v"
     assert rest in body
-    body = body.replace("$ROOT", str(ROOT)).replace(rest, f"{rest}\nlet q1_collectors_ma = 1e3 * ({collectors})\n"
-                                                            "print q1_collectors_ma")
+    body = body.replace("$ROOT", str(ROOT)).replace(rest, f"{rest}\n{collectors}")
     (tmp_path / "deck.sp").write_text(f"{title}\n{header}\n{body}")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
