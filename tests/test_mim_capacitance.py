@@ -7,19 +7,7 @@ import pytest
 
 from akelay import kit
 from akelay.primitives.mim_array import unit_capacitance_f
-
-DECK = """cap_cmim {unit:g} um unit at 1 MHz
-.lib cornerCAP.lib cap_typ
-V1 top 0 dc 0 ac 1
-X1 top 0 cap_cmim w={unit:g}e-6 l={unit:g}e-6
-.control
-set num_threads=1
-ac lin 1 1e6 1e6
-let farad = mag(i(V1))/(2*pi*1e6)
-print farad
-.endc
-.end
-"""
+from conftest import CASES
 
 # The perimeter term is 0.35 % of a 30 um unit but 2.1 % of a 5 um unit, so only the small unit can catch an
 # error in it. Every comparison sets abs=0, because pytest.approx otherwise allows 1e-12 F on top.
@@ -32,7 +20,8 @@ def ngspice_capacitance_f(unit_um, folder):
     assert spiceinit.is_file(), f"no kit .spiceinit under PDK_ROOT={pdk_root}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(spiceinit, folder)
-    (folder / "cap.sp").write_text(DECK.format(unit=unit_um))
+    deck = (CASES / "mim_capacitance" / "unit_capacitance.sp").read_text()
+    (folder / "cap.sp").write_text(deck.format(unit=unit_um))
     run = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -7,6 +7,7 @@ import pytest
 
 from akelay.analysis import network
 from akelay.analysis.network import Candidate, Network, NetworkError
+from conftest import CASES
 
 ROOT = Path(__file__).resolve().parents[1]
 COUT = 69.7e-15
@@ -107,12 +108,12 @@ def test_design_refuses(options):
 
 # NGSPICE OUTPUT
 def test_parse_ac_print_refuses_garbled_and_short_output():
-    good = "0\t2.44e9\t85\t0\n1\t4.88e9\t1.2\t-0.06\n2\t7.32e9\t0.19\t0.0007\n"
+    folder = CASES / "network"
+    good = (folder / "ac_print_good.txt").read_text()
     assert network.parse_ac_print(good)[2] == (7.32e9, complex(0.19, 0.0007))
-    for text in ("", good.replace("1.2", "1.2x"), "\n".join(good.splitlines()[:2]),
-                 good.replace("1\t4.88e9", "3\t4.88e9")):
+    for case in ("ac_print_empty.txt", "ac_print_letter.txt", "ac_print_two_rows.txt", "ac_print_index_skipped.txt"):
         with pytest.raises(NetworkError):
-            network.parse_ac_print(text)
+            network.parse_ac_print((folder / case).read_text())
 
 
 # COMMAND LINE

@@ -12,24 +12,10 @@ import pytest
 from akelay import CellError, kit
 from akelay.primitives.rppd_array import (STACK_SHARE, _strap_levels, check_parameters, head_contacts, rppd_array,
                                           segment_resistance_ohm)
-from conftest import akelay_cli, file_set
+from conftest import CASES, akelay_cli, file_set
 
 SERIES = {"w": 0.5, "l": 2.0, "segments": 4, "mode": "series"}
 PARALLEL = {"w": 4.0, "l": 3.0, "segments": 2, "mode": "parallel"}
-
-DECK = """rppd array {name} at the typical corner
-.lib cornerRES.lib res_typ
-.include array.spice
-V1 plus 0 dc 10m
-X1 plus 0 0 {name}
-.control
-set num_threads=1
-op
-let ohm = -10m/i(V1)
-print ohm
-.endc
-.end
-"""
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +30,8 @@ def ngspice_resistance_ohm(cell, folder):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(spiceinit, folder)
     (folder / "array.spice").write_text(cell.spice("tests/test_rppd_array.py"))
-    (folder / "r.sp").write_text(DECK.format(name=cell.name))
+    deck = (CASES / "rppd_array" / "resistance.sp").read_text()
+    (folder / "r.sp").write_text(deck.format(name=cell.name))
     run = subprocess.run(["ngspice", "-b", "r.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -175,8 +162,7 @@ def test_rppd_array_cli(tmp_path, options, ports):
     assert sorted(pin["name"] for pin in info["pins"]) == ["MINUS", "PLUS"]
     assert [top.name for top in gdstk.read_gds(str(gds)).top_level()] == ["r"]
 
-    (tmp_path / "pending").write_text("")
-    check = akelay_cli("check", "current", stem, "--pending", tmp_path / "pending")
+    check = akelay_cli("check", "current", stem, "--pending", CASES / "rppd_array" / "pending_empty")
     assert check.returncode == 0, check.stdout + check.stderr
     assert "current PASS r" in check.stdout
 
