@@ -1,6 +1,8 @@
 # Run by akelay.pcell inside `klayout -zz -r`; writes one static GDS per requested PCell variant, under its partial name.
 import json
+import os
 import sys
+import tempfile
 
 import pya
 
@@ -14,6 +16,13 @@ def stop(message):
 
 request = json.load(open(requests))  # noqa: F821 (set by -rd)
 
+# PRIVATE TEMPORARY FOLDER
+# Python falls back to the system folder when TMPDIR is missing or not writable. The kit's library has
+# already used that folder while KLayout started, so this can only stop the run, not undo the sharing.
+used = tempfile.gettempdir()
+if os.path.realpath(used) != os.path.realpath(request["tmp"]):
+    stop(f"the temporary folder is {used}, not this run's own {request['tmp']}")
+
 # PCELLS
 for item in request["cells"]:
     layout = pya.Layout()
@@ -26,7 +35,7 @@ for item in request["cells"]:
     static.name = item["cell"]
     static.flatten(True)
     options = pya.SaveLayoutOptions()
-    options.format = "GDS2"  # the partial name has no .gds suffix to infer it from
+    options.format = "GDS2"
     options.gds2_write_timestamps = False  # two runs of one variant give the same bytes
     options.select_cell(index)
     layout.write(item["partial"], options)

@@ -1,11 +1,12 @@
 """SG13_dev PCells, run in KLayout and cached as one GDS per parameter set and kit version."""
 
 import hashlib
+import itertools
 import json
 import os
+import shlex
 import shutil
 import subprocess
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -61,10 +62,42 @@ def cache_path(name, params, kit_name=kit.KIT):
     return _cache_path(name, params, kit_version(kit.kit_root(kit_name)))
 
 
-def partial_path(path):
-    """Name KLayout writes to; it is renamed to PATH only after KLayout has exited cleanly."""
-    path = Path(path)
-    return path.with_name(f"{path.name}.{os.getpid()}.partial")
+def _run_folder():
+    """A new folder under the cache for one KLayout run, holding its request, log and private TMPDIR."""
+    cache = BUILD / "pcell"
+    try:
+        cache.mkdir(parents=True, exist_ok=True)
+        for number in itertools.count():
+            folder = cache / f"run.{os.getpid()}.{number}"
+            try:
+                folder.mkdir()
+            except FileExistsError:
+                continue
+            (folder / "tmp").mkdir()
+            return folder.absolute()
+    except OSError as error:
+        raise PCellError(f"cannot make a KLayout run folder under {cache}: {error.strerror or error}") from error
+
+
+def _text(output):
+    if output is None:
+        return ""
+    return output.decode(errors="replace") if isinstance(output, bytes) else output
+
+
+def _last_line(*outputs):
+    for output in outputs:
+        lines = [line.strip() for line in _text(output).splitlines() if line.strip()]
+        if lines:
+            return lines[-1]
+    return "no output"
+
+
+def _keep_failed(folder, rerun, stdout, stderr):
+    """Leave the request, KLayout's log and tmp/ for a rerun by hand, but no half-written GDS."""
+    for partial in folder.glob("*.gds"):
+        partial.unlink()
+    (folder / "klayout.log").write_text(f"{rerun}\n\n{_text(stdout)}\n{_text(stderr)}")
 
 
 def generate(requests, kit_name=kit.KIT):
@@ -77,42 +110,51 @@ def generate(requests, kit_name=kit.KIT):
         path = _cache_path(name, params, version)
         if not path.exists():
             missing[str(path)] = {"name": name, "params": params, "cell": _key(name, params, version),
-                                  "path": str(path), "partial": str(partial_path(path))}
+                                  "path": str(path)}
     missing = list(missing.values())
     if not missing:
         return
     if shutil.which("klayout") is None:
         raise PCellError("klayout is not on PATH")
-    (BUILD / "pcell").mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", suffix=".json", dir=BUILD / "pcell", delete=False) as handle:
-        json.dump({"library": kit.PCELL_LIBRARY, "technology": kit.TECHNOLOGY, "cells": missing}, handle)
-        request_file = handle.name
-    env = dict(os.environ, KLAYOUT_PATH=str(root / "libs.tech" / "klayout"))
 
-    # A partial file can be left by a killed run of a process with the same id, so it is removed
-    # first. Otherwise a clean exit that wrote nothing would rename the old, truncated file into place.
-    partials = [Path(item["partial"]) for item in missing]
+    # RUN FOLDER
+    # The kit's PCell library writes its preprocessed modules under fixed names into the temporary
+    # folder and removes them again, so KLayout runs that share a temporary folder break each other.
+    folder = _run_folder()
+    temporary = folder / "tmp"
+    for item in missing:
+        item["partial"] = str(folder / f"{item['cell']}.gds")
+    request_file = folder / "request.json"
     try:
-        for partial in partials:
-            partial.unlink(missing_ok=True)
-        try:
-            run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"requests={request_file}"],
-                                 env=env, capture_output=True, text=True, timeout=600)
-        except subprocess.TimeoutExpired as error:
-            raise PCellError(f"KLayout did not finish {len(missing)} PCell(s) in {error.timeout:g} s") from error
-        if run.returncode == 0:
-            for item in missing:
-                if Path(item["partial"]).is_file():
-                    os.replace(item["partial"], item["path"])
-    finally:
-        os.unlink(request_file)
-        for partial in partials:
-            partial.unlink(missing_ok=True)
+        request_file.write_text(json.dumps({"library": kit.PCELL_LIBRARY, "technology": kit.TECHNOLOGY,
+                                            "tmp": str(temporary), "cells": missing}))
+    except OSError as error:
+        raise PCellError(f"cannot write {request_file}: {error.strerror or error}") from error
+    env = dict(os.environ, KLAYOUT_PATH=str(root / "libs.tech" / "klayout"),
+               TMPDIR=str(temporary), TMP=str(temporary), TEMP=str(temporary))
 
+    # KLAYOUT
+    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"requests={request_file}"]
+    rerun = shlex.join([f"{name}={env[name]}" for name in ("KLAYOUT_PATH", "TMPDIR", "TMP", "TEMP")] + command)
+    try:
+        run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired as error:
+        _keep_failed(folder, rerun, error.stdout, error.stderr)
+        raise PCellError(f"KLayout did not finish {len(missing)} PCell(s) in {error.timeout:g} s "
+                         f"(run kept in {folder})") from error
+    if run.returncode == 0:
+        for item in missing:
+            if Path(item["partial"]).is_file():
+                os.replace(item["partial"], item["path"])
+
+    # CLEAN-UP
+    # A failed run keeps its folder, because the request file and the log repeat the failure by hand.
     failed = [item["path"] for item in missing if not Path(item["path"]).exists()]
     if run.returncode != 0 or failed:
+        _keep_failed(folder, rerun, run.stdout, run.stderr)
         raise PCellError(f"KLayout exited with {run.returncode} and did not make {len(failed)} of "
-                         f"{len(missing)} PCell(s): {run.stdout[-2000:]} {run.stderr[-2000:]}")
+                         f"{len(missing)} PCell(s): {_last_line(run.stderr, run.stdout)} (run kept in {folder})")
+    shutil.rmtree(folder)
 
 
 def load(name, params, kit_name=kit.KIT):
