@@ -41,7 +41,7 @@ terminals: gds
 # HBT terminal added, because Magic gives the wires to an npn13G2v none (signoff/pending, npn_wires)
 extracted: terminals
 	$(SIGNOFF) extract $(CONFIG) pa_core -D netlist=
-	$(PYTHON) tools/npn_series.py build/extracted/pa_core.spice build/pa_core.terminals.json \
+	$(PYTHON) -m akelay netlist series build/extracted/pa_core.spice build/pa_core.terminals.json \
 	  --out build/pa_core.series.spice
 
 # SIGN-OFF

@@ -11,6 +11,7 @@ from .checks.current import overloaded
 from .checks.report import ReportError
 from .checks.report import check as check_current
 from .checks.report import terminals as terminal_resistance
+from .netlist import NetlistError, write_series
 from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
@@ -86,6 +87,13 @@ def parser():
     block = commands.add_parser("block", help="write one block")
     block.add_argument("block", choices=["pa_core"])
     block.add_argument("--out", required=True)
+
+    netlist = commands.add_parser("netlist", help="rewrite an extracted netlist")
+    edits = netlist.add_subparsers(dest="edit", required=True)
+    series = edits.add_parser("series", help="copy pa_core with a resistor in series with every HBT terminal")
+    series.add_argument("extracted", help="netlist that holds .subckt pa_core")
+    series.add_argument("terminals", help="JSON of terminal resistances, ohm (check terminals --json)")
+    series.add_argument("--out", required=True)
     return top
 
 
@@ -120,6 +128,10 @@ def _check(args):
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if args.command == "netlist":
+            count = write_series(args.extracted, args.terminals, args.out)
+            print(f"wrote {args.out} with {count} series resistors")
+            return 0
         kit.kit_root(args.kit)
         if args.command == "check":
             return _check(args)
@@ -149,7 +161,7 @@ def main(argv=None):
         generator = "python -m akelay " + " ".join(words)
         for path in made.write(out, generator=generator):
             print(path)
-    except (CellError, StrapError, PCellError, kit.KitError, CurrentError, ReportError) as error:
+    except (CellError, StrapError, PCellError, kit.KitError, CurrentError, ReportError, NetlistError) as error:
         print(f"akelay: {error}", file=sys.stderr)
         return 2
     except OSError as error:

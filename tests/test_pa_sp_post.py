@@ -143,13 +143,12 @@ def test_unset_environment_fails(tmp_path, unset):
 # THE DECK ON THE SCHEMATIC
 def ammeter_core():
     """The committed schematic of pa_core, flattened, with a 0 V source at every HBT terminal."""
-    sys.path.insert(0, str(ROOT / "tools"))
-    import npn_series
+    from akelay import netlist
 
-    definitions, _ = npn_series.parse((ROOT / "views" / "pa_core.spice").read_text())
+    definitions, _ = netlist.parse((ROOT / "views" / "pa_core.spice").read_text())
     core = definitions["pa_core"]
-    flat = npn_series.flatten(definitions, "pa_core")
-    _, body = npn_series.with_series(core.ports, flat, lambda device, terminal, net, node: f"V{node} {net} {node} 0")
+    flat = netlist.flatten(definitions, "pa_core")
+    _, body = netlist.with_series(core.ports, flat, lambda device, terminal, net, node: f"V{node} {net} {node} 0")
     return "\n".join([".subckt pa_core " + " ".join(core.ports), *body, ".ends pa_core"]) + "\n"
 
 

@@ -1,20 +1,20 @@
-#!/usr/bin/env python3
-
-import argparse
 import json
 import math
-import sys
+import re
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from r12_timing import logical_lines  # noqa: E402
 
 TERMINALS = ("C", "B", "E")
 TRANSISTOR_OF_BASE = {"b1": "Q1", "vb2": "Q2"}
 DEVICES_PER_TRANSISTOR = 4
 MODEL = "npn13g2v"
 GLOBAL_NODES = {"0"}
+COMMAND = "python -m akelay netlist series"
+
+
+class NetlistError(ValueError):
+    pass
 
 
 @dataclass
@@ -35,6 +35,24 @@ class Device:
     index: int
 
 
+# READING
+def logical_lines(text):
+    """Lines with comments removed and continuation lines joined to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[;$]", " " + line, maxsplit=1)[0].strip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation line with no line before it: {raw.strip()}")
+            lines[-1] += " " + line[1:].strip()
+        elif line:
+            lines.append(line)
+    return lines
+
+
 def parse(text):
     """Subcircuit definitions by lower-case name, and the logical lines outside them, as token lists."""
     definitions, outside, current = {}, [], None
@@ -43,22 +61,22 @@ def parse(text):
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise SystemExit(f"nested .subckt in {current.name}: {line}")
+                raise NetlistError(f"nested .subckt in {current.name}: {line}")
             if len(tokens) < 2:
-                raise SystemExit(f"unparsed line: {line}")
+                raise NetlistError(f"unparsed line: {line}")
             current = Subckt(tokens[1], [t for t in tokens[2:] if "=" not in t],
                              [t for t in tokens[2:] if "=" in t], [])
             definitions[tokens[1].lower()] = current
         elif keyword == ".ends":
             if current is None:
-                raise SystemExit(f".ends without .subckt: {line}")
+                raise NetlistError(f".ends without .subckt: {line}")
             current = None
         elif current is not None:
             current.body.append(tokens)
         else:
             outside.append(tokens)
     if current is not None:
-        raise SystemExit(f"no .ends for .subckt {current.name}")
+        raise NetlistError(f"no .ends for .subckt {current.name}")
     return definitions, outside
 
 
@@ -70,17 +88,22 @@ def element_nodes(tokens):
         return positional[:-1]
     if kind in "RCLVI" and len(positional) >= 3:
         return positional[:2]
-    raise SystemExit(f"unparsed element line: {' '.join(tokens)}")
+    raise NetlistError(f"unparsed element line: {' '.join(tokens)}")
 
 
-def flatten(definitions, name, prefix="", mapping=None):
+# FLATTENING
+def flatten(definitions, name, prefix="", mapping=None, calling=()):
     """Body of one subcircuit with every subcircuit of the same file expanded in place."""
+    if name.lower() not in definitions:
+        raise NetlistError(f"no .subckt {name} in the netlist")
+    if name.lower() in calling:
+        raise NetlistError(f"subcircuit {name} calls itself through {' '.join(calling)}")
     subckt = definitions[name.lower()]
     mapping = mapping or {port.lower(): port for port in subckt.ports}
     lines = []
     for tokens in subckt.body:
         if tokens[0].startswith("."):
-            raise SystemExit(f"unsupported line inside .subckt {subckt.name}: {' '.join(tokens)}")
+            raise NetlistError(f"unsupported line inside .subckt {subckt.name}: {' '.join(tokens)}")
         positions = element_nodes(tokens)
         nets = {}
         for i in positions:
@@ -93,12 +116,13 @@ def flatten(definitions, name, prefix="", mapping=None):
         if target in definitions:
             child = definitions[target]
             if child.parameters or any("=" in token for token in tokens[1:]):
-                raise SystemExit(f"parameters of subcircuit {child.name} are not supported: {' '.join(tokens)}")
+                raise NetlistError(f"parameters of subcircuit {child.name} are not supported: {' '.join(tokens)}")
             if len(positions) != len(child.ports):
-                raise SystemExit(f"{len(positions)} nodes for the {len(child.ports)} ports of {child.name}: "
-                                 f"{' '.join(tokens)}")
+                raise NetlistError(f"{len(positions)} nodes for the {len(child.ports)} ports of {child.name}: "
+                                   f"{' '.join(tokens)}")
             child_mapping = {port.lower(): nets[i] for port, i in zip(child.ports, positions)}
-            lines += flatten(definitions, target, f"{prefix}{tokens[0][1:]}_", child_mapping)
+            lines += flatten(definitions, target, f"{prefix}{tokens[0][1:]}_", child_mapping,
+                             (*calling, name.lower()))
         else:
             renamed = list(tokens)
             renamed[0] = f"{tokens[0][0]}{prefix}{tokens[0][1:]}" if prefix else tokens[0]
@@ -108,6 +132,7 @@ def flatten(definitions, name, prefix="", mapping=None):
     return lines
 
 
+# HBT DEVICES
 def find_devices(body):
     """The npn13G2v calls of a flat body, grouped into Q1 and Q2 by base net and numbered in file order."""
     devices, found = [], {"Q1": 0, "Q2": 0}
@@ -116,10 +141,10 @@ def find_devices(body):
             continue
         positional = [token for token in tokens[1:] if "=" not in token]
         if tokens[0][0].upper() != "X" or len(positional) != 5 or positional[4].lower() != MODEL:
-            raise SystemExit(f"unparsed device line: {' '.join(tokens)}")
+            raise NetlistError(f"unparsed device line: {' '.join(tokens)}")
         base = positional[1].lower()
         if base not in TRANSISTOR_OF_BASE:
-            raise SystemExit(f"base net {positional[1]} is neither B1 nor VB2: {' '.join(tokens)}")
+            raise NetlistError(f"base net {positional[1]} is neither B1 nor VB2: {' '.join(tokens)}")
         transistor = TRANSISTOR_OF_BASE[base]
         devices.append(Device(tokens[0], positional[:4], positional[4], [t for t in tokens[1:] if "=" in t],
                               transistor, found[transistor]))
@@ -127,10 +152,10 @@ def find_devices(body):
 
     for transistor, count in found.items():
         if count != DEVICES_PER_TRANSISTOR:
-            raise SystemExit(f"{transistor} has {count} npn13G2v devices, expected {DEVICES_PER_TRANSISTOR}")
+            raise NetlistError(f"{transistor} has {count} npn13G2v devices, expected {DEVICES_PER_TRANSISTOR}")
         nets = {tuple(net.lower() for net in device.nodes) for device in devices if device.transistor == transistor}
         if len(nets) != 1:
-            raise SystemExit(f"the devices of {transistor} do not share their nets: {sorted(nets)}")
+            raise NetlistError(f"the devices of {transistor} do not share their nets: {sorted(nets)}")
     return devices
 
 
@@ -160,7 +185,7 @@ def with_series(ports, body, series):
         for position, terminal in enumerate(TERMINALS):
             node = f"{device.transistor}_{device.index}_{terminal}".lower()
             if node in taken:
-                raise SystemExit(f"node {node} already exists in the netlist")
+                raise NetlistError(f"node {node} already exists in the netlist")
             added.append(series(device, terminal, nodes[position], node))
             nodes[position] = node
         lines.append(" ".join([device.name, *nodes, device.model, *device.parameters]))
@@ -168,58 +193,64 @@ def with_series(ports, body, series):
     return devices, lines
 
 
-# JSON OF TERMINAL RESISTANCES
+# TERMINAL RESISTANCES
 def load_resistances(text, source="the resistance file"):
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
-        raise SystemExit(f"{source} is not JSON: {error}")
+        raise NetlistError(f"{source} is not JSON: {error}") from None
     if not isinstance(data, dict) or not isinstance(data.get("generator"), str):
-        raise SystemExit(f"{source} has no 'generator' string")
+        raise NetlistError(f"{source} has no 'generator' string")
     entries = data.get("devices")
     if not isinstance(entries, list):
-        raise SystemExit(f"{source} has no 'devices' list")
+        raise NetlistError(f"{source} has no 'devices' list")
 
     values = {}
     for entry in entries:
         if not isinstance(entry, dict):
-            raise SystemExit(f"{source}: device entry {entry!r} is not an object")
+            raise NetlistError(f"{source}: device entry {entry!r} is not an object")
         transistor, index = entry.get("transistor"), entry.get("index")
         if transistor not in ("Q1", "Q2") or type(index) is not int or not 0 <= index < DEVICES_PER_TRANSISTOR:
-            raise SystemExit(f"{source}: entry {entry!r} needs transistor Q1 or Q2 and index 0 to 3")
+            raise NetlistError(f"{source}: entry {entry!r} needs transistor Q1 or Q2 and index 0 to 3")
         if (transistor, index) in values:
-            raise SystemExit(f"{source}: {transistor} index {index} is given twice")
+            raise NetlistError(f"{source}: {transistor} index {index} is given twice")
         extra = set(entry) - {"transistor", "index", *TERMINALS}
         if extra:
-            raise SystemExit(f"{source}: {transistor} index {index} has unknown keys {sorted(extra)}")
+            raise NetlistError(f"{source}: {transistor} index {index} has unknown keys {sorted(extra)}")
         ohms = {}
         for terminal in TERMINALS:
             value = entry.get(terminal)
             if value is None:
-                raise SystemExit(f"{source}: {transistor} index {index} has no {terminal} value")
+                raise NetlistError(f"{source}: {transistor} index {index} has no {terminal} value")
             if type(value) not in (int, float) or not math.isfinite(value) or value < 0:
-                raise SystemExit(f"{source}: {transistor} index {index} {terminal} = {value!r} "
-                                 "is not a finite value of 0 ohm or more")
+                raise NetlistError(f"{source}: {transistor} index {index} {terminal} = {value!r} "
+                                   "is not a finite value of 0 ohm or more")
             ohms[terminal] = float(value)
         values[(transistor, index)] = ohms
 
     for transistor in ("Q1", "Q2"):
         for index in range(DEVICES_PER_TRANSISTOR):
             if (transistor, index) not in values:
-                raise SystemExit(f"{source}: no entry for {transistor} index {index}")
+                raise NetlistError(f"{source}: no entry for {transistor} index {index}")
     return data["generator"], values
 
 
+# SERIES COPY
 def series_netlist(text, values, title):
     definitions, outside = parse(text)
     if "pa_core" not in definitions:
-        raise SystemExit("no .subckt pa_core in the netlist")
+        raise NetlistError("no .subckt pa_core in the netlist")
     core = definitions["pa_core"]
 
     def resistor(device, terminal, net, node):
         return f"RS{node} {net} {node} {values[(device.transistor, device.index)][terminal]!r}"
 
     _, body = with_series(core.ports, core.body, resistor)
+    names = Counter(line.split()[0].lower() for line in body)
+    repeated = sorted(name for name, count in names.items() if count > 1)
+    if repeated:
+        raise NetlistError(f"element names used twice in pa_core: {' '.join(repeated)}")
+
     lines = [f"* {title}"]
     lines += [" ".join(tokens) for tokens in outside]
     for key, subckt in definitions.items():
@@ -229,25 +260,19 @@ def series_netlist(text, values, title):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(
-        description="Copy an extracted pa_core netlist with a resistor in series with every npn13G2v terminal.")
-    parser.add_argument("netlist", type=Path)
-    parser.add_argument("resistances", type=Path, help="JSON file of terminal resistances in ohms")
-    parser.add_argument("--out", type=Path, required=True)
-    arguments = parser.parse_args()
-
-    for path in (arguments.netlist, arguments.resistances):
-        if not path.is_file():
-            raise SystemExit(f"no file {path}")
-    generator, values = load_resistances(arguments.resistances.read_text(), str(arguments.resistances))
-    title = (f"pa_core with series resistors at every npn13G2v terminal, written by tools/npn_series.py "
-             f"from {arguments.netlist.name} and {arguments.resistances.name} ({generator})")
-    text = series_netlist(arguments.netlist.read_text(), values, title)
-    arguments.out.write_text(text)
-    print(f"wrote {arguments.out} with {3 * len(values)} series resistors")
-    return 0
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not a text file") from None
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def write_series(netlist, resistances, out):
+    """Write the series copy of NETLIST to OUT and return the number of resistors added."""
+    netlist, resistances = Path(netlist), Path(resistances)
+    generator, values = load_resistances(read_text(resistances), str(resistances))
+    title = (f"pa_core with series resistors at every npn13G2v terminal, written by {COMMAND} "
+             f"from {netlist.name} and {resistances.name} ({generator})")
+    text = series_netlist(read_text(netlist), values, title)
+    Path(out).write_text(text)
+    return len(TERMINALS) * len(values)

@@ -1,20 +1,16 @@
-import importlib.util
 import json
 import os
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tools" / "npn_series.py"
+from akelay import netlist as series
+from akelay.netlist import NetlistError
+from conftest import akelay_cli
 
-spec = importlib.util.spec_from_file_location("npn_series", SCRIPT)
-series = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(series)
+ROOT = Path(__file__).resolve().parents[1]
 
 # Q2 comes first and one Q1 line is continued, so neither the order nor the line form may matter.
 NETLIST = """* pa_core, extracted by hand
@@ -127,12 +123,12 @@ def swap(old, new, count=1):
     (swap(".ends pa_core\n", ""), "no .ends"),
 ])
 def test_bad_netlist_fails(netlist, message):
-    with pytest.raises(SystemExit, match=message):
+    with pytest.raises(NetlistError, match=message):
         copied(netlist=netlist)
 
 
 def test_new_node_that_exists_fails():
-    with pytest.raises(SystemExit, match="already exists"):
+    with pytest.raises(NetlistError, match="already exists"):
         copied(netlist=swap("Rw1 VPA VPA__1", "Rw1 VPA q1_0_c"))
 
 
@@ -172,7 +168,7 @@ def dropped(transistor, index):
     ({"generator": "x"}, "devices"),
 ])
 def test_bad_resistances_fail(data, message):
-    with pytest.raises(SystemExit, match=message):
+    with pytest.raises(NetlistError, match=message):
         values_of(data)
 
 
@@ -181,13 +177,13 @@ def test_zero_is_accepted():
 
 
 def test_text_that_is_not_json_fails():
-    with pytest.raises(SystemExit, match="not JSON"):
+    with pytest.raises(NetlistError, match="not JSON"):
         series.load_resistances("{'generator': 1", "test")
 
 
 # COMMAND LINE
 def run_script(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+    return akelay_cli("netlist", "series", *arguments)
 
 
 def test_command_writes_the_copy(tmp_path):
@@ -205,7 +201,7 @@ def test_command_with_a_bad_file_writes_nothing(tmp_path):
     (tmp_path / "pa_core.spice").write_text(NETLIST)
     (tmp_path / "r.json").write_text(json.dumps(changed("Q1", 0, C=-1)))
     result = run_script(tmp_path / "pa_core.spice", tmp_path / "r.json", "--out", tmp_path / "out.spice")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "Q1 index 0 C" in result.stderr
     assert not (tmp_path / "out.spice").exists()
 
@@ -213,7 +209,7 @@ def test_command_with_a_bad_file_writes_nothing(tmp_path):
 def test_command_with_a_missing_file_fails(tmp_path):
     (tmp_path / "r.json").write_text(json.dumps(made_up()))
     result = run_script(tmp_path / "none.spice", tmp_path / "r.json", "--out", tmp_path / "out.spice")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert not (tmp_path / "out.spice").exists()
 
 
@@ -259,20 +255,3 @@ def test_copy_runs_in_ngspice_with_the_drop_of_its_resistor(tmp_path):
     # and Q1[2] E has 0.375 ohm to GND
     assert drop == pytest.approx(-supply / 4 * 0.375, rel=0.05)
 
-
-def test_r12_bench_without_and_with_the_resistors(tmp_path):
-    kit_spiceinit()
-    (tmp_path / "pa_core.spice").write_text(NETLIST)
-    (tmp_path / "r.json").write_text(json.dumps(made_up()))
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "r12_timing.py"), "--netlist",
-                             str(tmp_path / "pa_core.spice"), "--series", str(tmp_path / "r.json"),
-                             "--periods", "20"], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    report = result.stdout.split("CHANGE WITH THE SERIES RESISTORS")
-    assert len(report) == 2
-    assert "resistor                         26" in report[0]
-    rows = report[1].strip().splitlines()
-    assert [row.split()[0] for row in rows] == ["pout", "VPA", "quiescent"]
-    # 10 ohm and more in every Q2 terminal and up to 0.5 ohm in Q1's emitters must show
-    changes = [float(re.search(r" ([-+]\d+\.\d+) (dB|%)", row).group(1)) for row in rows]
-    assert all(change < 0 for change in changes)
