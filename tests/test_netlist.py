@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 import subprocess
@@ -6,53 +5,95 @@ from pathlib import Path
 
 import pytest
 
-from akelay import netlist as series
+from akelay import netlist
 from akelay.netlist import NetlistError
 from conftest import akelay_cli
 
 ROOT = Path(__file__).resolve().parents[1]
-
-# Q2 comes first and one Q1 line is continued, so neither the order nor the line form may matter.
-NETLIST = """* pa_core, extracted by hand
-.subckt pa_core B1 VB2 RFOUT VPA GND
-X0 GND__1 VPA__1 cap_cmim l=29u w=29u
-X36 RFOUT VB2 mid GND npn13g2v nx=4 le=5e-06
-X37 RFOUT VB2 mid GND npn13g2v nx=4 le=5e-06
-X32 mid B1 GND GND npn13g2v nx=4 le=5e-06
-X33 mid B1 GND GND npn13g2v nx=4
-+ le=5e-06
-X38 RFOUT VB2 mid GND npn13g2v nx=4 le=5e-06
-X34 mid B1 GND GND npn13g2v nx=4 le=5e-06
-X35 mid B1 GND GND npn13g2v nx=4 le=5e-06
-X39 RFOUT VB2 mid GND npn13g2v nx=4 le=5e-06
-Rw1 VPA VPA__1 0.0111
-Rw28 GND GND__1 0.0286
-Cw0 B1 GND 5.24e-14
-.ends pa_core
-"""
+CASES = ROOT / "tests" / "cases" / "netlist"
+TITLE = ("* pa_core with series resistors at every npn13G2v terminal, written by python -m akelay netlist series "
+         "from pa_core.spice and terminals.json (made-up values for the tests)")
 
 
-def made_up():
-    devices = []
-    for number, transistor in enumerate(("Q1", "Q2")):
-        for index in range(4):
-            devices.append({"transistor": transistor, "index": index, "C": 0.5 + index + 10 * number,
-                            "B": 2.0 + index + 10 * number, "E": 0.125 * (index + 1) + 10 * number})
-    return {"generator": "made-up values for the tests", "devices": devices}
+def case(name):
+    return (CASES / name).read_text()
 
 
-def values_of(data):
-    return series.load_resistances(json.dumps(data), "test")[1]
+def values_of(name):
+    return netlist.load_resistances(case(name), name)[1]
 
 
-def copied(data=None, netlist=NETLIST):
-    return series.series_netlist(netlist, values_of(data or made_up()), "test copy")
+# Q2 comes first in pa_core.spice and one Q1 line is continued, so neither the order nor the line form may matter.
+def copied(core="pa_core.spice", terminals="terminals.json"):
+    return netlist.series_netlist(case(core), values_of(terminals), "test copy")
 
 
 def lines_of(text):
     return [line for line in text.splitlines() if line and not line.startswith("*")]
 
 
+# READING
+def test_comments_and_continuations():
+    definitions, outside = netlist.parse(case("comments.spice"))
+    assert outside == []
+    assert definitions["top"].ports == ["A", "B"]
+    assert definitions["top"].body == [["R1", "A", "B", "1k"], ["C1", "A", "B", "1p"]]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("continuation_first.spice", "continuation line with no line before it"),
+    ("nested_subckt.spice", "nested .subckt in pa_core"),
+    ("ends_alone.spice", ".ends without .subckt"),
+    ("subckt_without_name.spice", "unparsed line: .subckt"),
+    ("no_ends.spice", "no .ends for .subckt pa_core"),
+])
+def test_garbled_structure_fails(name, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.parse(case(name))
+
+
+# FLATTENING
+def test_two_levels_are_flattened():
+    definitions, _ = netlist.parse(case("hierarchy.spice"))
+    flat = [" ".join(tokens) for tokens in netlist.flatten(definitions, "top")]
+    assert flat == [
+        "RL1_1 A L1_mid 100",
+        "XL1_C1 L1_mid B cap_cmim w=5e-6 l=5e-6",
+        "RL2_1 B L2_mid 100",
+        "XL2_C1 L2_mid 0 cap_cmim w=5e-6 l=5e-6",
+        "C9 A 0 1p",
+    ]
+
+
+@pytest.mark.parametrize("name, top, message", [
+    ("self_call.spice", "first", "subcircuit first calls itself through first second"),
+    ("port_count.spice", "top", "1 nodes for the 2 ports of leg"),
+    ("subckt_parameters.spice", "top", "parameters of subcircuit leg are not supported"),
+    ("hierarchy.spice", "bottom", "no .subckt bottom"),
+])
+def test_bad_hierarchy_fails(name, top, message):
+    definitions, _ = netlist.parse(case(name))
+    with pytest.raises(NetlistError, match=message):
+        netlist.flatten(definitions, top)
+
+
+def test_copy_of_the_committed_schematic_after_flattening():
+    definitions, _ = netlist.parse((ROOT / "views" / "pa_core.spice").read_text())
+    flat = netlist.flatten(definitions, "pa_core")
+    devices = netlist.find_devices(flat)
+    assert [(device.name, device.transistor, device.index) for device in devices[:5]] == [
+        ("XQ1_Q1", "Q1", 0), ("XQ1_Q2", "Q1", 1), ("XQ1_Q3", "Q1", 2), ("XQ1_Q4", "Q1", 3), ("XQ2_Q1", "Q2", 0)]
+    assert devices[4].nodes == ["RFOUT", "VB2", "MID", "GND"]
+    # 8 HBTs; C2, CPA, two CIN and three C1 arrays of 16 units and the one-unit CS; RT and RS of four
+    # segments and RD of eight, each with one dummy at either end
+    models = [[token for token in tokens if "=" not in token][-1] for tokens in flat]
+    assert models.count("npn13G2v") == 8
+    assert models.count("cap_cmim") == 2 * 16 + 5 * 16 + 1
+    assert models.count("rppd") == (4 + 2) + (4 + 2) + (8 + 2)
+    assert len(flat) == 8 + 113 + 22
+
+
+# SERIES COPY
 def test_resistor_in_series_with_every_terminal():
     lines = lines_of(copied())
     resistors = [line for line in lines if line.startswith("RS")]
@@ -88,129 +129,97 @@ def test_first_line_names_the_generator():
     assert copied().splitlines()[0] == "* test copy"
 
 
-def test_copy_of_the_committed_schematic_after_flattening():
-    definitions, _ = series.parse((ROOT / "views" / "pa_core.spice").read_text())
-    flat = series.flatten(definitions, "pa_core")
-    devices = series.find_devices(flat)
-    assert [(device.name, device.transistor, device.index) for device in devices[:5]] == [
-        ("XQ1_Q1", "Q1", 0), ("XQ1_Q2", "Q1", 1), ("XQ1_Q3", "Q1", 2), ("XQ1_Q4", "Q1", 3), ("XQ2_Q1", "Q2", 0)]
-    assert devices[4].nodes == ["RFOUT", "VB2", "MID", "GND"]
-    # 8 HBTs; C2, CPA, two CIN and three C1 arrays of 16 units and the one-unit CS; RT and RS of four
-    # segments and RD of eight, each with one dummy at either end
-    models = [[token for token in tokens if "=" not in token][-1] for tokens in flat]
-    assert models.count("npn13G2v") == 8
-    assert models.count("cap_cmim") == 2 * 16 + 5 * 16 + 1
-    assert models.count("rppd") == (4 + 2) + (4 + 2) + (8 + 2)
-    assert len(flat) == 8 + 113 + 22
-
-
-# BAD NETLISTS
-def swap(old, new, count=1):
-    assert NETLIST.count(old) >= count
-    return NETLIST.replace(old, new, count)
-
-
-@pytest.mark.parametrize("netlist, message", [
-    (swap("X35 mid B1 GND GND npn13g2v nx=4 le=5e-06\n", ""), "Q1 has 3"),
-    (swap("X35 mid B1", "X35 mid B1 GND GND npn13g2v nx=4 le=5e-06\nX40 mid B1"), "Q1 has 5"),
-    (swap("X39 RFOUT VB2 mid GND npn13g2v nx=4 le=5e-06\n", ""), "Q2 has 3"),
-    (swap("X35 mid B1 GND GND npn13g2v", "X35 mid B1 GND npn13g2v"), "unparsed device line"),
-    (swap("X35 mid B1 GND GND npn13g2v", "Q35 mid B1 GND npn13g2v"), "unparsed device line"),
-    (swap("X35 mid B1 GND GND npn13g2v", "X35 mid B1 GND GND npn13g2"), "unparsed device line"),
-    (swap("X35 mid B1", "X35 mid VPA"), "neither B1 nor VB2"),
-    (swap("X35 mid B1 GND GND", "X35 mid2 B1 GND GND"), "do not share"),
-    (swap(".subckt pa_core", ".subckt pa_top"), "no .subckt pa_core"),
-    (swap(".ends pa_core\n", ""), "no .ends"),
+@pytest.mark.parametrize("name, message", [
+    ("q1_three_devices.spice", "Q1 has 3"),
+    ("q1_five_devices.spice", "Q1 has 5"),
+    ("q2_three_devices.spice", "Q2 has 3"),
+    ("device_three_nodes.spice", "unparsed device line"),
+    ("device_as_q_element.spice", "unparsed device line"),
+    ("device_npn13g2.spice", "unparsed device line"),
+    ("base_on_vpa.spice", "neither B1 nor VB2"),
+    ("collector_apart.spice", "do not share"),
+    ("element_one_node.spice", "unparsed element line: Cw0 B1 5.24e-14"),
+    ("no_pa_core.spice", "no .subckt pa_core"),
+    ("no_ends.spice", "no .ends"),
+    ("node_taken.spice", "node q1_0_c already exists"),
+    ("name_taken.spice", "element names used twice in pa_core: rsq1_0_c"),
 ])
-def test_bad_netlist_fails(netlist, message):
+def test_bad_netlist_fails(name, message):
     with pytest.raises(NetlistError, match=message):
-        copied(netlist=netlist)
+        copied(core=name)
 
 
-def test_new_node_that_exists_fails():
-    with pytest.raises(NetlistError, match="already exists"):
-        copied(netlist=swap("Rw1 VPA VPA__1", "Rw1 VPA q1_0_c"))
-
-
-# BAD RESISTANCE FILES
-def changed(name, position, **fields):
-    data = made_up()
-    entry = next(e for e in data["devices"] if e["transistor"] == name and e["index"] == position)
-    for key, value in fields.items():
-        if value is None:
-            del entry[key]
-        else:
-            entry[key] = value
-    return data
-
-
-def dropped(transistor, index):
-    data = made_up()
-    data["devices"] = [e for e in data["devices"] if (e["transistor"], e["index"]) != (transistor, index)]
-    return data
-
-
-@pytest.mark.parametrize("data, message", [
-    (dropped("Q2", 3), "no entry for Q2 index 3"),
-    (dropped("Q1", 0), "no entry for Q1 index 0"),
-    (changed("Q1", 1, B=None), "has no B value"),
-    (changed("Q2", 2, E=None), "has no E value"),
-    (changed("Q1", 2, C=-0.001), "not a finite value"),
-    (changed("Q2", 0, B=float("nan")), "not a finite value"),
-    (changed("Q2", 1, E=float("inf")), "not a finite value"),
-    (changed("Q1", 3, C="0.5"), "not a finite value"),
-    (changed("Q1", 3, C=True), "not a finite value"),
-    (changed("Q1", 3, index=4), "index 0 to 3"),
-    (changed("Q1", 3, transistor="Q3"), "Q1 or Q2"),
-    (changed("Q1", 3, index=2), "given twice"),
-    (changed("Q1", 3, S=1.0), "unknown keys"),
-    ({"devices": made_up()["devices"]}, "generator"),
-    ({"generator": "x"}, "devices"),
+# TERMINAL RESISTANCES
+@pytest.mark.parametrize("name, message", [
+    ("terminals_no_q2_3.json", "no entry for Q2 index 3"),
+    ("terminals_no_q1_0.json", "no entry for Q1 index 0"),
+    ("terminals_no_b.json", "Q1 index 1 has no B value"),
+    ("terminals_no_e.json", "Q2 index 2 has no E value"),
+    ("terminals_negative.json", "Q1 index 2 C = -0.001 is not a finite value"),
+    ("terminals_nan.json", "Q2 index 0 B = nan is not a finite value"),
+    ("terminals_infinite.json", "Q2 index 1 E = inf is not a finite value"),
+    ("terminals_string.json", "Q1 index 3 C = '0.5' is not a finite value"),
+    ("terminals_true.json", "Q1 index 3 C = True is not a finite value"),
+    ("terminals_index_4.json", "index 0 to 3"),
+    ("terminals_index_minus_1.json", "index 0 to 3"),
+    ("terminals_q3.json", "Q1 or Q2"),
+    ("terminals_twice.json", "Q1 index 2 is given twice"),
+    ("terminals_unknown_key.json", r"unknown keys \['S'\]"),
+    ("terminals_entry_number.json", "device entry 7 is not an object"),
+    ("terminals_no_generator.json", "no 'generator' string"),
+    ("terminals_list.json", "no 'generator' string"),
+    ("terminals_no_devices.json", "no 'devices' list"),
+    ("terminals_not_json.json", "is not JSON"),
 ])
-def test_bad_resistances_fail(data, message):
+def test_bad_resistances_fail(name, message):
     with pytest.raises(NetlistError, match=message):
-        values_of(data)
+        values_of(name)
 
 
 def test_zero_is_accepted():
-    assert values_of(changed("Q1", 0, E=0))[("Q1", 0)]["E"] == 0.0
+    assert values_of("terminals_zero.json")[("Q1", 0)]["E"] == 0.0
 
 
-def test_text_that_is_not_json_fails():
-    with pytest.raises(NetlistError, match="not JSON"):
-        series.load_resistances("{'generator': 1", "test")
+def test_netlist_error_is_a_value_error():
+    assert issubclass(NetlistError, ValueError)
 
 
 # COMMAND LINE
-def run_script(*arguments):
-    return akelay_cli("netlist", "series", *arguments)
+def series_command(tmp_path, core="pa_core.spice", terminals="terminals.json"):
+    out = tmp_path / "out.spice"
+    return out, akelay_cli("netlist", "series", CASES / core, CASES / terminals, "--out", out)
 
 
 def test_command_writes_the_copy(tmp_path):
-    (tmp_path / "pa_core.spice").write_text(NETLIST)
-    (tmp_path / "r.json").write_text(json.dumps(made_up()))
-    result = run_script(tmp_path / "pa_core.spice", tmp_path / "r.json", "--out", tmp_path / "out.spice")
+    out, result = series_command(tmp_path)
     assert result.returncode == 0, result.stderr
-    text = (tmp_path / "out.spice").read_text()
-    assert text.startswith("* pa_core with series resistors")
-    assert "made-up values for the tests" in text.splitlines()[0]
-    assert sum(line.startswith("RS") for line in text.splitlines()) == 24
+    assert result.stdout == f"wrote {out} with 24 series resistors\n"
+    text = out.read_text()
+    assert text.splitlines()[0] == TITLE
+    assert text.splitlines()[1:] == copied().splitlines()[1:]
 
 
-def test_command_with_a_bad_file_writes_nothing(tmp_path):
-    (tmp_path / "pa_core.spice").write_text(NETLIST)
-    (tmp_path / "r.json").write_text(json.dumps(changed("Q1", 0, C=-1)))
-    result = run_script(tmp_path / "pa_core.spice", tmp_path / "r.json", "--out", tmp_path / "out.spice")
+@pytest.mark.parametrize("core, terminals, message", [
+    ("pa_core.spice", "terminals_negative.json", "Q1 index 2 C = -0.001"),
+    ("q1_three_devices.spice", "terminals.json", "Q1 has 3 npn13G2v devices"),
+    ("pa_core.spice", "terminals_not_json.json", "is not JSON"),
+    ("not_text.spice", "terminals.json", "not_text.spice is not a text file"),
+    ("none.spice", "terminals.json", "none.spice: No such file or directory"),
+    ("pa_core.spice", "none.json", "none.json: No such file or directory"),
+])
+def test_command_with_a_bad_input_fails_with_one_line(tmp_path, core, terminals, message):
+    out, result = series_command(tmp_path, core, terminals)
     assert result.returncode == 2
-    assert "Q1 index 0 C" in result.stderr
-    assert not (tmp_path / "out.spice").exists()
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("akelay: ") and message in result.stderr
+    assert not out.exists()
 
 
-def test_command_with_a_missing_file_fails(tmp_path):
-    (tmp_path / "r.json").write_text(json.dumps(made_up()))
-    result = run_script(tmp_path / "none.spice", tmp_path / "r.json", "--out", tmp_path / "out.spice")
+def test_command_into_a_missing_folder_fails(tmp_path):
+    out = tmp_path / "none" / "out.spice"
+    result = akelay_cli("netlist", "series", CASES / "pa_core.spice", CASES / "terminals.json", "--out", out)
     assert result.returncode == 2
-    assert not (tmp_path / "out.spice").exists()
+    assert len(result.stderr.splitlines()) == 1
 
 
 # THROUGH NGSPICE
@@ -222,36 +231,29 @@ def kit_spiceinit():
     return spiceinit
 
 
-DECK = """series copy at rest
-.lib cornerHBT.lib hbt_typ
-.lib cornerCAP.lib cap_typ
-.include pa_core.spice
-VPA vpa 0 2.0
-VB2 vb2 0 1.4
-VB1 b1 0 0.78
-XPA b1 vb2 vpa vpa 0 pa_core
-.control
-set num_threads=1
-op
-let drop = v(xpa.q1_2_e)
-let supply = i(vpa)
-echo "drop=$&drop"
-echo "supply=$&supply"
-.endc
-.end
-"""
+def at_rest(folder, core_text, deck):
+    """Figures that the deck echoes as NAME=VALUE, with core_text as pa_core.spice."""
+    folder.mkdir()
+    shutil.copy(kit_spiceinit(), folder)
+    (folder / "pa_core.spice").write_text(core_text)
+    shutil.copy(CASES / deck, folder / "deck.sp")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(value) for name, value in
+            (line.split("=") for line in run.stdout.splitlines() if line.startswith(("drop=", "supply=")))}
 
 
 def test_copy_runs_in_ngspice_with_the_drop_of_its_resistor(tmp_path):
-    shutil.copy(kit_spiceinit(), tmp_path)
-    (tmp_path / "pa_core.spice").write_text(copied())
-    (tmp_path / "deck.sp").write_text(DECK)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = dict(line.split("=") for line in run.stdout.splitlines() if line.startswith(("drop=", "supply=")))
-    drop, supply = float(values["drop"]), float(values["supply"])
+    figures = at_rest(tmp_path / "copy", copied(), "rest_drop.sp")
     # RFOUT is tied to VPA, so each Q1 emitter carries about a quarter of the supply current,
     # and Q1[2] E has 0.375 ohm to GND
-    assert drop == pytest.approx(-supply / 4 * 0.375, rel=0.05)
+    assert figures["drop"] == pytest.approx(-figures["supply"] / 4 * 0.375, rel=0.05)
 
+
+def test_rest_current_falls_with_the_resistors(tmp_path):
+    without = at_rest(tmp_path / "without", case("pa_core.spice"), "rest.sp")["supply"]
+    with_resistors = at_rest(tmp_path / "with", copied(), "rest.sp")["supply"]
+    assert without < 0 and with_resistors < 0
+    # 0.125 to 0.5 ohm in Q1's emitters and 2 to 5 ohm in its bases must show at a fixed VB1
+    assert with_resistors / without < 0.99
