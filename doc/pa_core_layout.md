@@ -104,4 +104,4 @@ In that copy the lock check was not applicable, because the folder of the locked
 
 ## Extraction
 
-Magic's extraction gives the core 36 wire resistors and 37 capacitors, but no resistance in the wires that reach an npn13G2v (signoff notes this for every npn). Every HBT terminal therefore sits on the main node of its net. `make terminals` computes the series resistance of each terminal from the drawing, and `tools/npn_series.py` adds it to the extracted netlist. On the R12 bench it lowers the currents by 3.6 to 3.8 %. `make extracted` runs Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`), adds the resistors and writes `build/pa_core.series.spice`, which `signoff/pa.toml` names as the project's own extraction, so every spec bench simulates it.
+Magic's extraction gives the core 36 wire resistors and 37 capacitors, but no resistance in the wires that reach an npn13G2v (signoff notes this for every npn). Every HBT terminal therefore sits on the main node of its net. `make terminals` computes the series resistance of each terminal from the drawing, and `python -m akelay netlist series` adds it to the extracted netlist. On the R12 bench it lowers the currents by 3.6 to 3.8 %. `make extracted` runs Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`), adds the resistors and writes `build/pa_core.series.spice`, which `signoff/pa.toml` names as the project's own extraction, so every spec bench simulates it.

@@ -8,6 +8,8 @@ The figures come from the schematic with ideal bias and the off-chip network of 
 
 `benches/pa_currents.sp` is the testbench of the R12 note at full drive, run by `tools/pa_currents.py` on the schematic netlist of pa_core. Self-heating is on (the kit default).
 
+The script and the deck were removed after commit 55a977b, because they run only the five-port core that this note measured and refuse the present core with its input side. They can still be read there (`git show 55a977b:tools/pa_currents.py`, `git show 55a977b:benches/pa_currents.sp`). The figures below stand for the five-port core.
+
 | Element | Value |
 |---|---|
 | Drive | +8 dBm available at 2.44 GHz from 50 ohm (1.58866 V open-circuit amplitude), through an ideal 100 pF DC block |

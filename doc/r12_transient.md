@@ -21,7 +21,9 @@ We checked the include against Table 16.2 with `benches/network_ac.sp`, an AC ru
 
 ## Running the measurement
 
-`tools/r12_timing.py` copies the deck, the network, the netlist (as `pa_core.spice`) and the kit's `.spiceinit` from `$PDK_ROOT` into a new folder under the system temporary directory. It runs `ngspice -b` there with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and the deck sets `num_threads=1`. The wall time of the transient is taken between two `shell date` lines around the `tran` command, so loading the models and measuring are left out. The script also prints the `rusage` figures of the transient and counts the elements of pa_core, with any subcircuit defined in the same file expanded. An element whose letter the count does not know (K or B, for example) stops the script with the line that holds it. Outside the timed part, the deck computes the operating point with no drive and prints the VPA current, and after the transient it runs ngspice's `fourier` command over the last period as a second calculation of the fundamental. These two steps were added after the timing runs of the tables below were made. `--netlist`, `--periods` and `--steps` select the netlist, the number of periods and the steps per period. `--series FILE` runs the bench twice, on the netlist as given and on a copy with a resistor in series with every C, B and E terminal of each npn13G2v, written by `tools/npn_series.py` from a JSON file of terminal resistances. It then prints the change in Pout, in the mean VPA current and in the rest current, and marks a change larger than 0.2 dB or 2 %. No waveform file is written.
+The script `tools/r12_timing.py` and the deck `benches/r12_tran.sp` were removed after commit 55a977b, because they run only the five-port core that this note measured. They can still be read there (`git show 55a977b:tools/r12_timing.py`, `git show 55a977b:benches/r12_tran.sp`). The figures of this note stand for the five-port core.
+
+`tools/r12_timing.py` copies the deck, the network, the netlist (as `pa_core.spice`) and the kit's `.spiceinit` from `$PDK_ROOT` into a new folder under the system temporary directory. It runs `ngspice -b` there with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and the deck sets `num_threads=1`. The wall time of the transient is taken between two `shell date` lines around the `tran` command, so loading the models and measuring are left out. The script also prints the `rusage` figures of the transient and counts the elements of pa_core, with any subcircuit defined in the same file expanded. An element whose letter the count does not know (K or B, for example) stops the script with the line that holds it. Outside the timed part, the deck computes the operating point with no drive and prints the VPA current, and after the transient it runs ngspice's `fourier` command over the last period as a second calculation of the fundamental. These two steps were added after the timing runs of the tables below were made. `--netlist`, `--periods` and `--steps` select the netlist, the number of periods and the steps per period. `--series FILE` runs the bench twice, on the netlist as given and on a copy with a resistor in series with every C, B and E terminal of each npn13G2v, written from a JSON file of terminal resistances by the code that `python -m akelay netlist series` now runs. It then prints the change in Pout, in the mean VPA current and in the rest current, and marks a change larger than 0.2 dB or 2 %. No waveform file is written.
 
 The netlists were:
 
@@ -121,7 +123,7 @@ Devices are numbered from the left end of each row.
 | Resistors, nodes, circuit equations | 36, 30, 156 | 60, 54, 180 | |
 | Wall seconds per period | 0.0096 | 0.0096 | |
 
-The output power hardly moves, but both currents change by more than 2 %, mostly through the emitter resistance of Q1 (0.33 to 0.63 ohm, about 1 mV at the rest current of one device). The spec benches must therefore carry these resistors until extraction does. No spec bench exists yet, so the rule is written into the pending row `pa_core:extraction:npn_wires`, and `pa_tran` and `pa_sp` must be run on a netlist that `tools/npn_series.py` has written from the extraction and the terminal file.
+The output power hardly moves, but both currents change by more than 2 %, mostly through the emitter resistance of Q1 (0.33 to 0.63 ohm, about 1 mV at the rest current of one device). The spec benches must therefore carry these resistors until extraction does. No spec bench exists yet, so the rule is written into the pending row `pa_core:extraction:npn_wires`, and `pa_tran` and `pa_sp` must be run on a netlist that `python -m akelay netlist series` has written from the extraction and the terminal file (`make extracted`).
 
 ## After the collector fingers were widened
 
