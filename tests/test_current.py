@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -7,6 +9,15 @@ from akelay import kit
 from akelay.checks import current as paths
 
 STEP = 1e-3  # mA
+CASES = Path(__file__).parent / "cases" / "current"
+NECKS = json.loads((CASES / "necks.json").read_text())
+LEVELS = json.loads((CASES / "levels.json").read_text())
+
+
+def values(name):
+    """JSON values of a case file, one a line, with # comments."""
+    lines = (CASES / name).read_text().splitlines()
+    return [json.loads(line) for line in lines if line.strip() and not line.startswith("#")]
 
 
 def layout(*shapes):
@@ -85,6 +96,43 @@ def test_run_finds_a_narrow_neck():
     entry = run("TopMetal1", [[0, 0], [40, 4]])
     assert holds(shapes, entry, 2 * 15.0)
     assert not holds(shapes, entry, 2 * 15.0 + STEP)
+
+
+# NECKS, FOUND EXACTLY
+def drawn(case):
+    cell = gdstk.Cell("neck")
+    layer, datatype = kit.METAL_LAYER[case["metal"]]
+    for low, high in case.get("rectangles", []):
+        cell.add(gdstk.rectangle(low, high, layer=layer, datatype=datatype))
+    for points in case.get("polygons", []):
+        cell.add(gdstk.Polygon(points, layer=layer, datatype=datatype))
+    return paths.Shapes(cell)
+
+
+@pytest.mark.parametrize("case", NECKS, ids=[case["name"] for case in NECKS])
+def test_run_finds_the_narrowest_width_exactly(case):
+    shapes = drawn(case)
+    entry = run(case["metal"], case["box"], case["axis"])
+    (result,) = paths.evaluate(shapes, [entry])
+    limit = case["narrowest"] * kit.CURRENT_PER_WIDTH_MA_UM[case["metal"]]
+    assert result["capacity_ma"] == pytest.approx(limit, abs=1e-9)
+    if limit > 0:
+        assert holds(shapes, entry, limit)
+    assert not holds(shapes, entry, limit + STEP)
+
+
+@pytest.mark.parametrize("case", NECKS, ids=[case["name"] for case in NECKS])
+def test_run_resistance_is_exact(case):
+    ohm = paths.resistance(drawn(case), [dict(run(case["metal"], case["box"], case["axis"]), weight=1)])
+    if case["squares"] is None:
+        assert ohm == math.inf
+    else:
+        assert ohm == pytest.approx(kit.SHEET_OHM[case["metal"]] * case["squares"], rel=1e-9)
+
+
+def test_review_neck_fails_at_1p5_ma():
+    case = NECKS[0]
+    assert not holds(drawn(case), run(case["metal"], case["box"], case["axis"]), 1.5)
 
 
 def test_run_with_a_gap_holds_nothing():
@@ -180,8 +228,7 @@ def test_fingers_without_contacts_fail():
 # PICKING THE LEAST
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_largest_takes_the_least_in_either_order(order):
-    results = [{"terminal": "A", "unit": 1.0, "capacity_ma": 3.0, "label": "low"},
-               {"terminal": "A", "unit": 0.5, "capacity_ma": 4.0, "label": "high"}]
+    results = LEVELS["largest"]
     value, result = paths.largest([results[order[0]], results[order[1]]])["A"]
     assert value == pytest.approx(3.0)
     assert result["label"] == "low"
@@ -194,35 +241,79 @@ def test_missing_terminal_current_fails():
         paths.judge(paths.evaluate(shapes, [run("Metal2", [[0, 0], [30, 3]])]), {"B": 1.0})
 
 
-@pytest.mark.parametrize("entry", [{"kind": "wire"}, "run", {"kind": "run", "label": "x"},
-                                   {"kind": "vias", "label": "v", "layer": "Via9", "boxes": []}])
+@pytest.mark.parametrize("entry", json.loads((CASES / "garbled_items.json").read_text()))
 def test_garbled_item_fails(entry):
     shapes = layout((kit.METAL2, (0, 0), (30, 3)))
     with pytest.raises(paths.CurrentError):
         paths.evaluate(shapes, [entry])
 
 
-@pytest.mark.parametrize("share", [0, -1, math.nan, "1"])
-def test_bad_share_fails(share):
+@pytest.mark.parametrize("value", values("bad_numbers.txt"))
+def test_bad_share_fails(value):
     with pytest.raises(paths.CurrentError, match="share"):
-        paths.item("run", "x", "A", share, "g", "sized")
+        paths.item("run", "x", "A", value, "g", "sized")
+    entry = dict(run("Metal2", [[0, 0], [30, 3]]), share=value)
+    with pytest.raises(paths.CurrentError, match="share"):
+        paths.evaluate(layout((kit.METAL2, (0, 0), (30, 3))), [entry])
+
+
+@pytest.mark.parametrize("value", values("bad_numbers.txt"))
+def test_bad_terminal_current_fails(value):
+    shapes = layout((kit.METAL2, (0, 0), (30, 3)))
+    results = paths.evaluate(shapes, [run("Metal2", [[0, 0], [30, 3]])])
+    with pytest.raises(paths.CurrentError, match="current of A"):
+        paths.judge(results, {"A": value})
+    with pytest.raises(paths.CurrentError, match="RMS current of A"):
+        paths.judge(results, {"A": 1.0}, {"A": value})
+
+
+@pytest.mark.parametrize("value", values("bad_numbers.txt"))
+def test_bad_weight_fails(value):
+    shapes = layout((kit.METAL2, (0, 0), (30, 3)))
+    with pytest.raises(paths.CurrentError, match="weight"):
+        paths.resistance(shapes, [dict(run("Metal2", [[0, 0], [30, 3]]), weight=value)])
+
+
+# RMS, PRINTED AND NOT HELD
+def test_rms_follows_the_share_and_never_fails():
+    shapes = layout((kit.METAL2, (0, 0), (30, 3)))
+    results = paths.evaluate(shapes, [run("Metal2", [[0, 0], [30, 3]], share=0.25)])
+    (level,) = paths.judge(results, {"A": 4.0}, {"A": 1000.0})
+    assert level["current_ma"] == pytest.approx(1.0)
+    assert level["rms_ma"] == pytest.approx(250.0)
+    assert level["holds"]
+
+
+def test_rms_of_a_named_path():
+    shapes = layout((kit.METAL2, (0, 0), (30, 3)))
+    entry = dict(run("Metal2", [[0, 0], [30, 3]]), rms="RT")
+    (level,) = paths.judge(paths.evaluate(shapes, [entry]), {"A": 1.0}, {"A": 20.0, "RT": 8.68})
+    assert level["rms_ma"] == pytest.approx(8.68)
+    with pytest.raises(paths.CurrentError, match="RT"):
+        paths.judge(paths.evaluate(shapes, [entry]), {"A": 1.0}, {"A": 20.0})
+
+
+def test_rms_not_given_is_none():
+    shapes = layout((kit.METAL2, (0, 0), (30, 3)))
+    (level,) = paths.judge(paths.evaluate(shapes, [run("Metal2", [[0, 0], [30, 3]])]), {"A": 1.0})
+    assert level["rms_ma"] is None
+
+
+def test_moved_item_keeps_its_rms_key_under_the_prefix():
+    (entry,) = paths.moved([dict(run("Metal2", [[0, 0], [30, 3]]), rms="RT")], prefix="X")
+    assert (entry["terminal"], entry["rms"]) == ("X/A", "X/RT")
 
 
 # THE WORST FAILING LEVEL
-def _level(label, current, capacity, source="sized"):
-    return {"label": label, "current_ma": current, "capacity_ma": capacity, "holds": current <= capacity,
-            "source": source}
-
-
 def test_overloaded_picks_the_furthest_past_its_capacity_in_either_order():
     # 3 mA on 2 mA is 1.5 times, 5 mA on 4 mA only 1.25 times, though it carries more
-    low, high = _level("narrow", 3.0, 2.0), _level("wide", 5.0, 4.0)
+    low, high = LEVELS["overloaded"]
     assert paths.overloaded([low, high])["label"] == "narrow"
     assert paths.overloaded([high, low])["label"] == "narrow"
 
 
 def test_overloaded_keeps_to_the_selected_levels():
-    levels = [_level("contacts", 3.0, 1.0, source="pcell"), _level("strap", 2.1, 2.0)]
+    levels = LEVELS["selected"]
     assert paths.overloaded(levels)["label"] == "contacts"
     assert paths.overloaded(levels, lambda result: result["source"] != "pcell")["label"] == "strap"
-    assert paths.overloaded([_level("strap", 2.0, 2.0)]) is None
+    assert paths.overloaded([dict(levels[1], current_ma=2.0, holds=True)]) is None

@@ -1,6 +1,10 @@
 """DC current density of drawn paths, read from the layout: metal widths across each path and cuts per level."""
 
 import math
+import numbers
+
+import gdstk
+import numpy
 
 from .. import kit
 
@@ -16,6 +20,7 @@ KINDS = ("vias", "cut", "run", "fingers")
 
 # Cut lines sit this far off the drawing grid, so that they never run along an edge
 OFF_GRID = 0.0007
+PRECISION = 1e-4  # um, of the merged region of a run
 
 
 # ITEMS
@@ -23,10 +28,102 @@ def item(kind, label, terminal, share, group, source, **geometry):
     """One level of a terminal's path. SHARE is the part of the terminal's current that it carries."""
     if kind not in KINDS:
         raise CurrentError(f"unknown path kind {kind!r}")
-    if not (isinstance(share, (int, float)) and math.isfinite(share) and share > 0):
-        raise CurrentError(f"{label}: share {share!r} must be a positive number")
+    if not positive(share):
+        raise CurrentError(f"{label}: share {short(share)} must be a finite positive number")
     return {"kind": kind, "label": label, "terminal": terminal, "share": float(share), "group": group,
             "source": source, **geometry}
+
+
+def number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive(value):
+    return number(value) and value > 0
+
+
+def short(value):
+    text = repr(value)
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+def currents(table, what="current"):
+    """A table of terminal currents in mA, every one a finite positive number."""
+    if not isinstance(table, dict):
+        raise CurrentError(f"the {what}s are {short(table)}, not a table of terminals")
+    for terminal, value in table.items():
+        if not _text(terminal):
+            raise CurrentError(f"{what} table names a terminal {short(terminal)}")
+        if not positive(value):
+            raise CurrentError(f"{what} of {terminal} is {short(value)}, not a finite positive number of mA")
+    return table
+
+
+def _corners(value):
+    """The four coordinates of two points, or None."""
+    points = value if isinstance(value, (list, tuple)) and len(value) == 2 else []
+    found = [coordinate for point in points if isinstance(point, (list, tuple)) and len(point) == 2
+             for coordinate in point]
+    return found if len(found) == 4 and all(map(number, found)) else None
+
+
+def _box(value):
+    corners = _corners(value)
+    return corners is not None and corners[0] < corners[2] and corners[1] < corners[3]
+
+
+def _segment(value):
+    corners = _corners(value)
+    if corners is None:
+        return False
+    x0, y0, x1, y1 = corners
+    return (abs(x1 - x0) < 1e-12) != (abs(y1 - y0) < 1e-12)
+
+
+def _span(value):
+    return (isinstance(value, (list, tuple)) and len(value) == 2 and all(map(number, value))
+            and value[0] < value[1])
+
+
+def _text(value):
+    return isinstance(value, str) and value != "" and value.isprintable()
+
+
+FIELDS = {
+    "vias": {"layer": lambda value: value in kit.CUT_LAYER, "boxes": lambda value: isinstance(value, list)
+             and all(map(_box, value))},
+    "cut": {"metal": lambda value: value in kit.METAL_LAYER, "segment": _segment},
+    "run": {"metal": lambda value: value in kit.METAL_LAYER, "box": _box, "axis": lambda value: value in ("x", "y")},
+    "fingers": {"plate": _box, "span": _span, "top_y": number, "bottom_y": number, "top_box": _box,
+                "bottom_box": _box, "exit_group": _text},
+}
+OPTIONAL = {"bar_cuts": lambda value: isinstance(value, list) and all(map(_segment, value)),
+            "column_cuts": lambda value: isinstance(value, list) and all(map(_segment, value)),
+            "device": lambda value: value is None or isinstance(value, int) and not isinstance(value, bool),
+            "listed_as": _text, "rms": _text, "weight": positive}
+
+
+def checked(entry):
+    """ENTRY if it is a whole path item; otherwise a CurrentError that names the first bad field."""
+    if not isinstance(entry, dict) or entry.get("kind") not in KINDS:
+        raise CurrentError(f"unknown path item {short(entry)}")
+    label = entry.get("label")
+    if not _text(label):
+        raise CurrentError(f"path item {short(entry)} has no printable label")
+    for key in ("terminal", "group", "source"):
+        if not _text(entry.get(key)):
+            raise CurrentError(f"{label}: {key} {short(entry.get(key))} is not a name")
+    if not positive(entry.get("share")):
+        raise CurrentError(f"{label}: share {short(entry.get('share'))} must be a finite positive number")
+    for key, good in FIELDS[entry["kind"]].items():
+        if key not in entry:
+            raise CurrentError(f"{label}: {entry['kind']} item has no {key}")
+        if not good(entry[key]):
+            raise CurrentError(f"{label}: {key} {short(entry[key])} is garbled")
+    for key, good in OPTIONAL.items():
+        if key in entry and not good(entry[key]):
+            raise CurrentError(f"{label}: {key} {short(entry[key])} is garbled")
+    return entry
 
 
 def moved(items, dx=0.0, dy=0.0, prefix=None):
@@ -49,6 +146,8 @@ def moved(items, dx=0.0, dy=0.0, prefix=None):
         if prefix:
             entry["terminal"] = f"{prefix}/{entry['terminal']}"
             entry["label"] = f"{prefix} {entry['label']}"
+            if entry.get("rms"):
+                entry["rms"] = f"{prefix}/{entry['rms']}"
         placed.append(entry)
     return placed
 
@@ -77,6 +176,16 @@ class Shapes:
         for name, (layer, datatype) in layers:
             found = layout.get_polygons(layer=layer, datatype=datatype)
             self.polygons[name] = [(polygon.bounding_box(), polygon.points) for polygon in found]
+
+    def region(self, layer, box):
+        """LAYER inside BOX, merged, as point arrays that never overlap one another."""
+        (x0, y0), (x1, y1) = box
+        touching = [gdstk.Polygon(points) for (low, high), points in self.polygons[layer]
+                    if low[0] < x1 and high[0] > x0 and low[1] < y1 and high[1] > y0]
+        if not touching:
+            return []
+        clipped = gdstk.boolean(touching, gdstk.rectangle((x0, y0), (x1, y1)), "and", precision=PRECISION)
+        return [polygon.points for polygon in clipped]
 
     def intervals(self, layer, start, end):
         """The parts of an axis-aligned segment that LAYER covers, as (low, high) along it."""
@@ -138,7 +247,8 @@ def _result(entry, level, unit, capacity, ohm=None, where=None, group=None, sour
     """UNIT is the current of this level per mA of the terminal's current."""
     return {"label": entry["label"] + (f", {where}" if where else ""), "level": level,
             "terminal": entry["terminal"], "group": group or entry["group"], "device": entry.get("device"),
-            "source": source or entry["source"], "unit": unit, "capacity_ma": capacity, "ohm": ohm}
+            "source": source or entry["source"], "unit": unit, "capacity_ma": capacity, "ohm": ohm,
+            "rms": entry.get("rms")}
 
 
 def _vias(shapes, entry):
@@ -154,24 +264,76 @@ def _cut(shapes, entry):
     return [_result(entry, metal, entry["share"], width * _limit(metal), None, f"{width:.3f} um")]
 
 
-def _run(shapes, entry):
-    """Cuts across a strap along its length; the narrowest holds the current, and all of them give its resistance."""
-    metal = entry["metal"]
-    (x0, y0), (x1, y1) = entry["box"]
-    along_x = entry["axis"] == "x"
-    length = (x1 - x0) if along_x else (y1 - y0)
-    if length <= 0:
-        raise CurrentError(f"{entry['label']}: empty run")
-    count = max(2, min(200, math.ceil(length / 0.5)))
-    widths = []
-    for index in range(count):
-        position = (x0 if along_x else y0) + (index + 0.5) * length / count + OFF_GRID
-        if along_x:
-            widths.append(shapes.covered(metal, (position, y0), (position, y1)))
+def _widths(region, along, positions):
+    """Width of REGION across the cut at each of POSITIONS along axis ALONG (0 for x, 1 for y).
+
+    The merged polygons do not overlap, so the width is the sum over their edges of the signed
+    crossing, with the sign set by each polygon's orientation.
+    """
+    across = 1 - along
+    total = numpy.zeros(len(positions))
+    for points in region:
+        following = numpy.roll(points, -1, axis=0)
+        area = numpy.sum(points[:, 0] * following[:, 1] - following[:, 0] * points[:, 1])
+        start, end = points[:, along], following[:, along]
+        low, high = numpy.minimum(start, end), numpy.maximum(start, end)
+        step = end - start
+        slope = numpy.divide(following[:, across] - points[:, across], step, out=numpy.zeros_like(step),
+                             where=step != 0)
+        crossing = points[None, :, across] + (positions[:, None] - start[None, :]) * slope[None, :]
+        inside = (low[None, :] < positions[:, None]) & (positions[:, None] < high[None, :])
+        # Lower edges of a counter-clockwise polygon run towards +x and its right edges towards +y
+        sign = -numpy.sign(step) * (1 if along == 0 else -1) * numpy.sign(area)
+        total += numpy.sum(numpy.where(inside, sign[None, :] * crossing, 0.0), axis=1)
+    return total
+
+
+def profile(shapes, metal, box, axis):
+    """The run's width at both ends of every stretch between vertex coordinates, as (start, end, width, width).
+
+    Between two vertex coordinates of the merged region the width is linear, so it is taken at a
+    quarter and three quarters of the stretch and carried to both ends, where it may jump.
+    """
+    along = 0 if axis == "x" else 1
+    (x0, y0), (x1, y1) = box
+    low, high = (x0, x1) if along == 0 else (y0, y1)
+    region = shapes.region(metal, box)
+    stops = {low, high}
+    for points in region:
+        stops.update(float(value) for value in points[:, along] if low < value < high)
+    stops = sorted(stops)
+    stretches = [(a, b) for a, b in zip(stops, stops[1:]) if b - a > 1e-9]
+    if not stretches:
+        return []
+    starts = numpy.array([a for a, _ in stretches])
+    lengths = numpy.array([b - a for a, b in stretches])
+    first = _widths(region, along, starts + lengths / 4)
+    third = _widths(region, along, starts + 3 * lengths / 4)
+    begin = numpy.clip(1.5 * first - 0.5 * third, 0.0, None)
+    finish = numpy.clip(1.5 * third - 0.5 * first, 0.0, None)
+    return [(a, b, float(w0) if w0 > 1e-9 else 0.0, float(w1) if w1 > 1e-9 else 0.0)
+            for (a, b), w0, w1 in zip(stretches, begin, finish)]
+
+
+def _squares(stretches):
+    """Length over width of the run, integrated exactly over each stretch of linear width."""
+    total = 0.0
+    for a, b, w0, w1 in stretches:
+        if w0 <= 0 or w1 <= 0:
+            return math.inf
+        if abs(w1 - w0) <= 1e-12 * max(w0, w1):
+            total += (b - a) / w0
         else:
-            widths.append(shapes.covered(metal, (x0, position), (x1, position)))
-    narrowest = min(widths)
-    ohm = kit.SHEET_OHM[metal] * sum(length / count / width for width in widths) if narrowest > 0 else math.inf
+            total += (b - a) * math.log(w1 / w0) / (w1 - w0)
+    return total
+
+
+def _run(shapes, entry):
+    """A strap along its axis: the narrowest width anywhere holds the current, and the whole run gives its resistance."""
+    metal = entry["metal"]
+    stretches = profile(shapes, metal, entry["box"], entry["axis"])
+    narrowest = min((min(w0, w1) for _, _, w0, w1 in stretches), default=0.0)
+    ohm = kit.SHEET_OHM[metal] * _squares(stretches) if narrowest > 0 else math.inf
     return [_result(entry, metal, entry["share"], narrowest * _limit(metal), ohm, f"{narrowest:.3f} um")]
 
 
@@ -270,25 +432,39 @@ def evaluate(shapes, items):
     """Every level of every item, with its current per mA of terminal current and its drawn capacity."""
     results = []
     for entry in items:
-        if not isinstance(entry, dict) or entry.get("kind") not in EVALUATE:
-            raise CurrentError(f"unknown path item {entry!r}")
+        checked(entry)
         try:
             results.extend(EVALUATE[entry["kind"]](shapes, entry))
         except (KeyError, TypeError, IndexError, ValueError) as error:
             if isinstance(error, CurrentError):
                 raise
-            raise CurrentError(f"path item {entry.get('label', entry)!r} is garbled: {error!r}") from None
+            raise CurrentError(f"path item {entry['label']!r} is garbled: {error!r}") from None
     return results
 
 
-def judge(results, currents):
-    """Each level at the terminal currents CURRENTS (mA): the current it carries, and whether it holds."""
+def judge(results, currents, rms=None):
+    """Each level at the terminal currents CURRENTS (mA): the current it carries, whether it holds, and its RMS.
+
+    RMS (mA per terminal or per key that an item names) is carried along at the level's share and never held,
+    and a level whose RMS is not given gets None.
+    """
+    rms = {} if rms is None else rms
     judged = []
     for result in results:
-        if result["terminal"] not in currents:
-            raise CurrentError(f"no current is given for terminal {result['terminal']}")
-        carried = result["unit"] * currents[result["terminal"]]
-        judged.append(dict(result, current_ma=carried, holds=carried <= result["capacity_ma"] + 1e-9))
+        terminal = result["terminal"]
+        if terminal not in currents:
+            raise CurrentError(f"no current is given for terminal {terminal}")
+        if not positive(currents[terminal]):
+            raise CurrentError(f"current of {terminal} is {short(currents[terminal])}, "
+                               "not a finite positive number of mA")
+        key = result.get("rms") or terminal
+        if result.get("rms") and key not in rms:
+            raise CurrentError(f"{result['label']}: no RMS current is given for {key}")
+        if key in rms and not positive(rms[key]):
+            raise CurrentError(f"RMS current of {key} is {short(rms[key])}, not a finite positive number of mA")
+        carried = result["unit"] * currents[terminal]
+        judged.append(dict(result, current_ma=carried, holds=carried <= result["capacity_ma"] + 1e-9,
+                           rms_ma=result["unit"] * rms[key] if key in rms else None))
     return judged
 
 
@@ -317,11 +493,11 @@ def resistance(shapes, elements):
     """Series resistance of a path in ohms, each element counted WEIGHT times."""
     total = 0.0
     for element in elements:
-        if element.get("kind") not in ("vias", "run"):
-            raise CurrentError(f"{element.get('label')}: only vias and runs have a resistance")
-        ohm = EVALUATE[element["kind"]](shapes, element)[0]["ohm"]
+        checked(element)
+        if element["kind"] not in ("vias", "run"):
+            raise CurrentError(f"{element['label']}: only vias and runs have a resistance")
         weight = element.get("weight")
-        if not (isinstance(weight, (int, float)) and weight > 0):
-            raise CurrentError(f"{element['label']}: weight {weight!r} must be a positive number")
-        total += weight * ohm
+        if not positive(weight):
+            raise CurrentError(f"{element['label']}: weight {short(weight)} must be a finite positive number")
+        total += weight * EVALUATE[element["kind"]](shapes, element)[0]["ohm"]
     return total
