@@ -79,6 +79,7 @@ def parser():
     current = checks.add_parser("current", help="DC current density of every drawn path")
     current.add_argument("stem", help="STEM of a file set written with current paths")
     current.add_argument("--pending", default="signoff/pending", help="open items that may fail")
+    current.add_argument("--levels", action="store_true", help="also print every level with its mean and RMS current")
     terminals = checks.add_parser("terminals", help="series resistance of each device terminal")
     terminals.add_argument("stem")
     terminals.add_argument("--json", default=None, help="also write the figures to this file")
@@ -101,7 +102,7 @@ def _refuse_overloaded(cell):
 
 def _check(args):
     if args.check == "current":
-        lines, verdict = check_current(args.stem, args.pending)
+        lines, verdict = check_current(args.stem, args.pending, levels=args.levels)
         print("\n".join(lines))
         return 1 if verdict == "FAIL" else 0
     name, devices = terminal_resistance(args.stem)

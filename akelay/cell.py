@@ -38,6 +38,7 @@ class Cell:
         self.paths = []        # current paths of the layout check, see akelay.checks.current
         self.currents = {}     # mA per terminal that the paths are held to
         self.required = {}
+        self.rms = {}          # mA at full drive per terminal or named path, printed beside the held mean
         self.series = {}       # wiring of each device terminal out to its port
 
     # NETLIST
@@ -153,6 +154,8 @@ class Cell:
             if self.paths:
                 info["current_paths"] = {"currents": self.currents, "required": self.required,
                                          "items": self.paths, "series": self.series}
+                if self.rms:
+                    info["current_paths"]["rms"] = self.rms
             paths[2].write_text(json.dumps(info, indent=1) + "\n")
         except BaseException:
             for path in paths:
@@ -314,6 +317,7 @@ def read(stem):
         cell.paths = current.get("items", [])
         cell.currents = current.get("currents", {})
         cell.required = current.get("required", {})
+        cell.rms = current.get("rms", {})
         cell.series = current.get("series", {})
     return cell
 

@@ -1,13 +1,66 @@
 import json
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from akelay import Cell, kit
+from akelay.__main__ import main
 from conftest import ROOT, akelay_cli, file_set
 from test_cli import check_one_line, check_refused
 
+CASES = Path(__file__).parent / "cases" / "current"
+PENDING = CASES / "pending"
+DELETE = object()
 
+
+# CASE FILES
+def edits(name):
+    """(dotted key, new value or DELETE, word) from a case file of pin-file edits."""
+    found = []
+    for line in (CASES / name).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, value, word = line.split()
+        found.append((key, DELETE if value == "-" else json.loads(value), word))
+    return found
+
+
+def values(name):
+    lines = (CASES / name).read_text().splitlines()
+    return [json.loads(line) for line in lines if line.strip() and not line.startswith("#")]
+
+
+def edited(stem, folder, changes):
+    """A copy of STEM's file set in FOLDER with CHANGES made to its pin file."""
+    copy = Path(folder) / stem.name
+    for source, target in zip(file_set(stem), file_set(copy)):
+        shutil.copy(source, target)
+    pins = copy.with_suffix(".pins.json")
+    info = json.loads(pins.read_text())
+    for key, value, _ in changes:
+        *path, last = key.split(".")
+        place = info
+        for part in path:
+            place = place[int(part)] if isinstance(place, list) else place[part]
+        last = int(last) if isinstance(place, list) else last
+        if value is DELETE:
+            del place[last]
+        else:
+            place[last] = value
+    pins.write_text(json.dumps(info))
+    return copy
+
+
+def in_process(capsys, *args):
+    """Exit status, stdout and stderr of the command line run in this process."""
+    status = main([str(arg) for arg in args])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+# CELLS
 @pytest.fixture(scope="module")
 def q1(tmp_path_factory):
     stem = tmp_path_factory.mktemp("cells") / "q1"
@@ -16,30 +69,193 @@ def q1(tmp_path_factory):
     return stem
 
 
-@pytest.fixture
-def pending(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("# open items\n")
-    return path
+@pytest.fixture(scope="module")
+def resistor(tmp_path_factory):
+    stem = tmp_path_factory.mktemp("cells") / "r"
+    run = akelay_cli("cell", "rppd_array", "--w", "4", "--l", "3", "--segments", "2", "--out", stem)
+    assert run.returncode == 0, run.stderr
+    return stem
+
+
+@pytest.fixture(scope="module")
+def strap(tmp_path_factory):
+    """The hand-drawn cell of strap_cell.json, with an item of every kind, RMS currents and series wiring."""
+    info = json.loads((CASES / "strap_cell.json").read_text())
+    cell = Cell(info["cell"], info["ports"])
+    layers = dict(kit.METAL_LAYER, **kit.CUT_LAYER)
+    for layer, box in info["shapes"]:
+        cell.rect(layers[layer], box)
+    for name, metal, box in info["pins"]:
+        cell.pin(name, metal, box)
+    data = info["current_paths"]
+    cell.paths, cell.currents, cell.required = data["items"], data["currents"], data["required"]
+    cell.rms, cell.series = data["rms"], data["series"]
+    stem = tmp_path_factory.mktemp("cells") / info["cell"]
+    cell.write(stem)
+    return stem
 
 
 # THE COMMANDS OF THE README
-def test_default_array_carries_what_its_own_metal_carries(q1, pending):
+def test_default_array_carries_what_its_own_metal_carries(q1):
     info = json.loads(q1.with_suffix(".pins.json").read_text())
     # the 0.85 um inner finger pairs take a quarter of each device's current: 3.4 mA per device if all
     # of it leaves at the top, 6.8 mA if the two ends share it equally
     assert 4 * 3.4 < info["current_paths"]["currents"]["C"] < 4 * 6.8
-    run = akelay_cli("check", "current", q1, "--pending", pending)
+    run = akelay_cli("check", "current", q1, "--pending", PENDING / "empty")
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.splitlines()[-1].startswith("current PASS q1")
 
 
-def test_ring_around_the_array_keeps_its_paths(q1, pending):
+def test_ring_around_the_array_keeps_its_paths(q1):
     run = akelay_cli("cell", "guard_ring", "--around", q1, "--kind", "ptap")
     assert run.returncode == 0, run.stderr
     ring = q1.with_name("q1_ring")
-    check = akelay_cli("check", "current", ring, "--pending", pending)
+    check = akelay_cli("check", "current", ring, "--pending", PENDING / "empty")
     assert check.returncode == 0, check.stdout + check.stderr
+
+
+def test_strap_cell_passes_and_prints_its_rms(strap, capsys):
+    status, out, err = in_process(capsys, "check", "current", strap, "--pending", PENDING / "empty", "--levels")
+    assert (status, err) == (0, ""), out
+    assert out.splitlines()[-1] == "current PASS strap: 4 of 4 items hold"
+    assert "printed and not held" in out
+    level = next(line for line in out.splitlines() if "strap Metal2, 2.000 um" in line and "strap:em:strap " in line)
+    assert level.split()[-3:] == ["1.000", "4.000", "0.500"]  # mean, capacity, RMS of TAP
+    terminal = next(line for line in out.splitlines() if line.startswith("A "))
+    assert terminal.split()[1:4] == ["1.000", "1.200", "2.000"]
+
+
+def test_rms_not_given_is_printed_as_such(strap, tmp_path, capsys):
+    copy = edited(strap, tmp_path, [("current_paths.rms", DELETE, ""), ("current_paths.items.2.rms", DELETE, "")])
+    status, out, err = in_process(capsys, "check", "current", copy, "--pending", PENDING / "empty")
+    assert status == 0, err
+    table = [line for line in out.splitlines() if line.startswith("strap:em:")]
+    assert table and all("not given" in line for line in table)
+    assert " 0.000 " not in "".join(table)
+
+
+def test_terminals_of_the_strap_cell(strap, capsys):
+    status, out, err = in_process(capsys, "check", "terminals", strap)
+    assert status == 0, err
+    # 20 um by 2 um: 10 squares of Metal2 and of Metal1; two passes through three Via1 of 9 ohm
+    assert out.splitlines()[-1].split()[2:] == ["0.8800", "6.0000", "1.1000"]
+
+
+# GARBLED PIN FILES
+@pytest.mark.parametrize("command", ["current", "terminals"])
+@pytest.mark.parametrize("key, value, word", edits("garbled_strap.txt"),
+                         ids=[f"{key}={value!r}" for key, value, _ in edits("garbled_strap.txt")])
+def test_garbled_number_is_refused(strap, tmp_path, capsys, command, key, value, word):
+    copy = edited(strap, tmp_path, [(key, value, word)])
+    extra = ["--pending", PENDING / "empty"] if command == "current" else []
+    status, out, err = in_process(capsys, "check", command, copy, *extra)
+    assert status == 2, out + err
+    assert out == ""
+    assert len(err.splitlines()) == 1 and err.startswith("akelay: "), err
+    assert word in err
+
+
+@pytest.mark.parametrize("value", values("review_currents.txt"))
+def test_review_currents_are_refused(resistor, tmp_path, value):
+    copy = edited(resistor, tmp_path, [("current_paths.currents.PLUS", value, "PLUS")])
+    run = akelay_cli("check", "current", copy, "--pending", PENDING / "empty")
+    assert run.returncode == 2, run.stdout + run.stderr
+    check_one_line(run)
+    assert "PLUS" in run.stderr
+
+
+@pytest.mark.parametrize("key, value, word", edits("garbled_q1.txt"))
+def test_check_of_garbled_paths_fails(q1, tmp_path, key, value, word):
+    copy = edited(q1, tmp_path, [(key, value, word)])
+    run = akelay_cli("check", "current", copy, "--pending", PENDING / "empty")
+    assert run.returncode == 2, run.stdout + run.stderr
+    check_one_line(run)
+    assert word in run.stderr
+
+
+# CHECK ON BAD INPUT
+def test_check_without_pending_list_fails(q1, tmp_path):
+    run = akelay_cli("check", "current", q1, "--pending", tmp_path / "none")
+    assert run.returncode == 2
+    check_one_line(run)
+
+
+def test_check_with_a_pending_list_that_is_not_text_fails(q1):
+    run = akelay_cli("check", "current", q1, "--pending", PENDING / "not_text")
+    assert run.returncode == 2
+    check_one_line(run)
+
+
+def test_check_of_a_missing_file_set_fails(tmp_path):
+    run = akelay_cli("check", "current", tmp_path / "absent", "--pending", PENDING / "empty")
+    assert run.returncode == 2
+    check_one_line(run)
+
+
+def test_terminals_of_a_cell_without_wiring_fail(q1, tmp_path):
+    run = akelay_cli("check", "terminals", q1, "--json", tmp_path / "t.json")
+    assert run.returncode == 2
+    check_one_line(run)
+    assert not (tmp_path / "t.json").exists()
+
+
+def test_ring_around_garbled_paths_fails(q1, tmp_path):
+    copy = edited(q1, tmp_path, edits("garbled_ring.txt"))
+    run = check_refused(tmp_path, ["cell", "guard_ring", "--around", copy, "--out", tmp_path / "ring"],
+                        "current paths")
+    check_one_line(run)
+
+
+# PENDING ROWS
+def status_of(out, key):
+    return next(line for line in out.splitlines() if line.startswith(key + " "))
+
+
+def test_listed_item_that_holds_fails(q1):
+    run = akelay_cli("check", "current", q1, "--pending", PENDING / "listed_holds")
+    assert run.returncode == 1
+    assert "FAIL (listed in the pending list, but holds)" in status_of(run.stdout, "q1:em:emitter_strap")
+
+
+def test_row_that_names_no_item_fails(resistor):
+    run = akelay_cli("check", "current", resistor, "--pending", PENDING / "misspelt")
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "names no item of r" in status_of(run.stdout, "r:em:plus_straps")
+    assert run.stdout.splitlines()[-1].startswith("current FAIL r:")
+    assert "r:em:plus_straps" in run.stdout.splitlines()[-1]
+
+
+def test_rows_of_other_cells_and_checks_are_left_alone(resistor):
+    run = akelay_cli("check", "current", resistor, "--pending", PENDING / "other_rows")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.splitlines()[-1] == "current PASS r: 4 of 4 items hold"
+
+
+@pytest.mark.parametrize("pending, row", [("item_wildcard", "r:em:plus_*"), ("name_wildcard", "*:em:plus_strap")])
+def test_wildcard_row_over_items_that_hold_fails(resistor, pending, row):
+    run = akelay_cli("check", "current", resistor, "--pending", PENDING / pending)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert f"FAIL (listed under {row}, but holds)" in status_of(run.stdout, "r:em:plus_strap")
+    assert status_of(run.stdout, "r:em:minus_strap").endswith("pass")
+
+
+def test_row_without_item_covers_the_whole_cell(resistor):
+    run = akelay_cli("check", "current", resistor, "--pending", PENDING / "whole_cell")
+    assert run.returncode == 1
+    assert run.stdout.splitlines()[-1].startswith("current FAIL r: 0 of 4 items hold")
+
+
+@pytest.mark.parametrize("pending, row", [("contacts_wildcard", "r:em:cont*"), ("contacts_any_cell", "*:em:contacts"),
+                                          ("whole_cell", "r:em")])
+def test_wildcard_row_over_a_failing_item_opens_it(resistor, tmp_path, pending, row):
+    copy = edited(resistor, tmp_path, edits("overdriven_r.txt"))
+    bare = akelay_cli("check", "current", copy, "--pending", PENDING / "empty")
+    assert bare.returncode == 1
+    assert bare.stdout.splitlines()[-1].endswith("failed: r:em:contacts")
+    run = akelay_cli("check", "current", copy, "--pending", PENDING / pending)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert status_of(run.stdout, "r:em:contacts").endswith(f"OPEN (pending list, {row})")
+    assert run.stdout.splitlines()[-1] == "current OPEN r: 3 of 4 items hold; open: r:em:contacts"
 
 
 # REFUSED ARRAYS
@@ -56,54 +272,6 @@ def test_metal2_emitter_strap(tmp_path):
                                    "--le", "5", "--current", "14", "--emitter-metal", "Metal2",
                                    "--collector-metal", "Metal3", "--out", tmp_path / "q"], "Metal2")
     check_one_line(run)
-
-
-# CHECK ON BAD INPUT
-def test_check_without_pending_list_fails(q1, tmp_path):
-    run = akelay_cli("check", "current", q1, "--pending", tmp_path / "none")
-    assert run.returncode == 2
-    check_one_line(run)
-
-
-def test_check_of_a_missing_file_set_fails(tmp_path, pending):
-    run = akelay_cli("check", "current", tmp_path / "absent", "--pending", pending)
-    assert run.returncode == 2
-    check_one_line(run)
-
-
-@pytest.mark.parametrize("change", ["drop", "empty", "garble"])
-def test_check_of_garbled_paths_fails(q1, tmp_path, pending, change):
-    stem = tmp_path / "q1"
-    for source, target in zip(file_set(q1), file_set(stem)):
-        shutil.copy(source, target)
-    pins = stem.with_suffix(".pins.json")
-    info = json.loads(pins.read_text())
-    if change == "drop":
-        del info["current_paths"]
-    elif change == "empty":
-        info["current_paths"]["items"] = []
-    else:
-        info["current_paths"]["items"][0].pop("boxes", None)
-        info["current_paths"]["items"][0].pop("box", None)
-        info["current_paths"]["items"][0].pop("plate", None)
-    pins.write_text(json.dumps(info))
-    run = akelay_cli("check", "current", stem, "--pending", pending)
-    assert run.returncode == 2, run.stdout + run.stderr
-    check_one_line(run)
-
-
-def test_listed_item_that_holds_fails(q1, pending):
-    pending.write_text("q1:em:emitter_strap   listed although it holds\n")
-    run = akelay_cli("check", "current", q1, "--pending", pending)
-    assert run.returncode == 1
-    assert "FAIL (listed in the pending list, but holds)" in run.stdout
-
-
-def test_terminals_of_a_cell_without_wiring_fail(q1, tmp_path):
-    run = akelay_cli("check", "terminals", q1, "--json", tmp_path / "t.json")
-    assert run.returncode == 2
-    check_one_line(run)
-    assert not (tmp_path / "t.json").exists()
 
 
 # PA CORE: A HALVED GND BAR MUST FAIL THE CURRENT CHECK
@@ -130,16 +298,5 @@ def test_halved_gnd_bar_fails_the_current_check(patched_core, tmp_path):
                          cwd=patched_core, env=environment, capture_output=True, text=True, timeout=600)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "pa_core:em:gnd_strap" in run.stdout.splitlines()[-1]
-
-
-def test_ring_around_garbled_paths_fails(q1, tmp_path):
-    stem = tmp_path / "q1"
-    for source, target in zip(file_set(q1), file_set(stem)):
-        shutil.copy(source, target)
-    pins = stem.with_suffix(".pins.json")
-    info = json.loads(pins.read_text())
-    info["current_paths"] = ["not", "a", "table"]
-    pins.write_text(json.dumps(info))
-    run = check_refused(tmp_path, ["cell", "guard_ring", "--around", stem, "--out", tmp_path / "ring"],
-                        "current paths")
-    check_one_line(run)
+    # the VT strap prints RT's RMS current at ws full drive
+    assert status_of(run.stdout, "pa_core:em:vt_strap").split()[-2:] == ["8.680", "pass"]

@@ -25,10 +25,16 @@ def load(stem):
         info = json.loads(pins.read_text())
         name, data = info["cell"], info["current_paths"]
         currents, items = data["currents"], data["items"]
-        if not (isinstance(currents, dict) and isinstance(items, list) and items):
+        if not (isinstance(name, str) and name.isprintable()):
+            raise ValueError(f"cell {paths.short(name)} is not a name")
+        if not (isinstance(currents, dict) and currents and isinstance(items, list) and items):
             raise ValueError("currents and items have the wrong types or are empty")
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{pins} holds no current paths: {error}") from None
+    try:
+        _validate(data)
+    except paths.CurrentError as error:
+        raise ReportError(f"{pins}: {error}") from None
     try:
         library = gdstk.read_gds(str(gds))
     except (OSError, RuntimeError) as error:
@@ -39,16 +45,56 @@ def load(stem):
     return name, paths.Shapes(cells[name]), data
 
 
-def pending_keys(path):
+def _validate(data):
+    """Every number of the current paths: currents, required and RMS currents, items and series elements."""
+    paths.currents(data["currents"])
+    paths.currents(data.get("required", {}), "required current")
+    rms = paths.currents(data.get("rms", {}), "RMS current")
+    for entry in data["items"]:
+        paths.checked(entry)
+        if entry.get("rms") and entry["rms"] not in rms:
+            raise paths.CurrentError(f"{entry['label']}: no RMS current is given for {entry['rms']}")
+    series = data.get("series", {})
+    if not isinstance(series, dict):
+        raise paths.CurrentError(f"series {paths.short(series)} is not a table of terminals")
+    for key, elements in series.items():
+        if not (isinstance(key, str) and key.isprintable()):
+            raise paths.CurrentError(f"series names a terminal {paths.short(key)}")
+        if not (isinstance(elements, list) and elements):
+            raise paths.CurrentError(f"series {key} is {paths.short(elements)}, not a list of elements")
+        for element in elements:
+            paths.checked(element)
+            if not paths.positive(element.get("weight")):
+                raise paths.CurrentError(f"{element['label']}: weight {paths.short(element.get('weight'))} "
+                                         "must be a finite positive number")
+
+
+# PENDING LIST
+def pending_rows(path):
+    """Keys of the pending list, first word of every line that is not a comment."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing, so the open items are unknown")
-    keys = set()
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if line and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
+    try:
+        text = path.read_text()
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path} cannot be read: {error}") from None
+    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+
+
+def matches(pattern, name):
+    """Only * is special, as in signoff's own rows, and it may stand for nothing."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def own_rows(keys, name):
+    """Rows NAME:em:ITEM of this cell, as {key: item pattern}; a row without ITEM covers every item."""
+    rows = {}
+    for key in keys:
+        cell, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if check == "em" and matches(cell, name):
+            rows[key] = item or "*"
+    return rows
 
 
 def _devices(results, terminal):
@@ -56,16 +102,24 @@ def _devices(results, terminal):
                 and result["device"] is not None}) or 1
 
 
-def check(stem, pending):
+def _rms(value, width):
+    return f"{value:{width}.3f}" if value is not None else f"{'not given':>{width}s}"
+
+
+def check(stem, pending, levels=False):
     """Printed lines and the verdict (PASS, OPEN or FAIL) of the current check of STEM."""
     name, shapes, data = load(stem)
-    listed = pending_keys(pending)
-    results = paths.judge(paths.evaluate(shapes, data["items"]), data["currents"])
+    keys = pending_rows(pending)
+    rows = own_rows(keys, name)
+    rms = data.get("rms", {})
+    results = paths.judge(paths.evaluate(shapes, data["items"]), data["currents"], rms)
     required = data.get("required", {})
     lines = [f"current check of {name}: DC limits of the process specification, Section 2.15",
-             "", f"{'terminal':10s} {'asked mA':>9s} {'carried mA':>11s}  limiting level"]
+             "The mean current is held to these limits.",
+             "RMS at full drive is printed and not held, because the specification gives DC limits only.",
+             "", f"{'terminal':10s} {'asked mA':>9s} {'carried mA':>11s} {'RMS mA':>9s}  limiting level"]
     for terminal, (value, result) in sorted(paths.largest(results).items()):
-        lines.append(f"{terminal:10s} {data['currents'][terminal]:9.3f} {value:11.3f}  "
+        lines.append(f"{terminal:10s} {data['currents'][terminal]:9.3f} {value:11.3f} {_rms(rms.get(terminal), 9)}  "
                      f"{result['label']} ({result['level']})")
 
     lines += ["", "largest DC current per device that the drawn path carries:"]
@@ -81,33 +135,56 @@ def check(stem, pending):
     for entry in data["items"]:
         if entry.get("listed_as"):
             covers[entry["group"]] = entry["listed_as"]
-    failed, opened, stale = [], [], []
     groups = sorted({result["group"] for result in results})
-    lines += ["", f"{'item':34s} {'worst level':60s} {'mA':>8s} {'holds mA':>9s}  status"]
+    failing = {group for group in groups
+               if not all(result["holds"] for result in results if result["group"] == group)}
+    covered = {key: [group for group in groups if matches(pattern, group)] for key, pattern in rows.items()}
+    idle = {key for key, under in covered.items() if not set(under) & failing}
+
+    failed, opened, stale = [], [], []
+    lines += ["", f"{'item':34s} {'worst level':60s} {'mA':>8s} {'holds mA':>9s} {'RMS mA':>9s}  status"]
     for group in groups:
         members = [result for result in results if result["group"] == group]
         worst = max(members, key=lambda result: result["current_ma"] / max(result["capacity_ma"], 1e-12))
         key = f"{name}:em:{group}"
-        if all(result["holds"] for result in members):
+        listed = [row for row, under in covered.items() if group in under]
+        wider = ", ".join(row for row in listed if row != key)
+        if group not in failing:
             status = "pass"
-            if key in listed:
-                status = "FAIL (listed in the pending list, but holds)"
+            if any(row in idle for row in listed):
+                status = f"FAIL (listed under {wider}, but holds)" if wider else \
+                    "FAIL (listed in the pending list, but holds)"
                 stale.append(key)
-        elif key in listed:
-            status = "OPEN (pending list)"
+        elif listed:
+            status = f"OPEN (pending list, {wider})" if wider else "OPEN (pending list)"
             opened.append(key)
-        elif covers.get(group) in listed:
+        elif covers.get(group) in keys:
             status = f"OPEN (pending list, {covers[group]})"
             opened.append(key)
         else:
             status = "FAIL"
             failed.append(key)
         lines.append(f"{key:34s} {worst['label'][:60]:60s} {worst['current_ma']:8.3f} "
-                     f"{worst['capacity_ma']:9.3f}  {status}")
-    verdict = "FAIL" if failed or stale else "OPEN" if opened else "PASS"
-    lines += ["", f"current {verdict} {name}: {len(groups) - len(failed) - len(opened) - len(stale)} of "
-              f"{len(groups)} items hold" + (f"; open: {', '.join(opened)}" if opened else "")
-              + (f"; failed: {', '.join(failed + stale)}" if failed or stale else "")]
+                     f"{worst['capacity_ma']:9.3f} {_rms(worst['rms_ma'], 9)}  {status}")
+
+    # a row of this cell that matches no item is as wrong as one whose items hold
+    unmatched = sorted(key for key, under in covered.items() if not under)
+    if unmatched:
+        lines.append("")
+        lines += [f"{key:34s} FAIL (pending row that names no item of {name})" for key in unmatched]
+
+    if levels:
+        lines += ["", f"{'item':34s} {'level':60s} {'mA':>8s} {'holds mA':>9s} {'RMS mA':>9s}"]
+        for result in sorted(results, key=lambda result: result["group"]):
+            lines.append(f"{name + ':em:' + result['group']:34s} {result['label'][:60]:60s} "
+                         f"{result['current_ma']:8.3f} {result['capacity_ma']:9.3f} {_rms(result['rms_ma'], 9)}")
+
+    problems = failed + stale + unmatched
+    verdict = "FAIL" if problems else "OPEN" if opened else "PASS"
+    holding = len(groups) - len(failed) - len(opened) - len(stale)
+    lines += ["", f"current {verdict} {name}: {holding} of {len(groups)} items hold"
+              + (f"; open: {', '.join(opened)}" if opened else "")
+              + (f"; failed: {', '.join(problems)}" if problems else "")]
     return lines, verdict
 
 
