@@ -18,6 +18,13 @@ FULL_DRIVE_MA = {"Q1/E": 44.4572, "Q1/C": 42.6310, "Q1/B": 3.7076,
                  "Q2/E": 42.6310, "Q2/C": 38.8964, "Q2/B": 14.9603}
 MARGIN = 1.25
 
+# Greatest RMS current of each terminal at full drive over the same runs (doc/pa_currents.md, last table), whole
+# transistors. The current check prints these beside the held DC current and does not hold them. The probe run of
+# doc/pa_sp.md at ws gave 16.3 mA through CIN and the B1 stack and 10.9 mA into Q1's base, both below the B1
+# figure here, so the B1 strap and the B1 drop keep Q1's base figure.
+FULL_DRIVE_RMS_MA = {"Q1/E": 61.7146, "Q1/C": 56.6248, "Q1/B": 19.2648,
+                     "Q2/E": 56.6248, "Q2/C": 53.5973, "Q2/B": 50.2395}
+
 # Q2's base current at full drive does not settle as the time step shrinks, so the PCell's base
 # fingers are judged but filed under the open strap check until pa_tran gives that current
 BASE_FINGERS_OPEN = "unbuilt:check:strap_current"
@@ -258,9 +265,12 @@ def pa_core(name="pa_core"):
     for label, terminal, metal, box, axis, group in own:
         cell.paths.append(paths.item("run", label, terminal, 1.0, group, "sized", metal=metal,
                                      box=[list(point) for point in box], axis=axis))
+    # Q1's DC base current reaches VT through RT, but the VT strap's RMS is RT's own
+    next(entry for entry in cell.paths if entry["group"] == "vt_strap")["rms"] = "RT"
     cell.currents = {f"{name}/{terminal}": part.currents[terminal]
                      for name, part in (("Q1", q1), ("Q2", q2)) for terminal in ("C", "E", "B")}
     cell.required = dict(FULL_DRIVE_MA)
+    cell.rms = dict(FULL_DRIVE_RMS_MA, RT=RT_RMS_MA)
     cell.series = _series(q1, q2, rise, mid, {"E": gnd_run, "B": b1_run}, vb2_run)
 
     cell.parts = {"q1": q1, "q2": q2, "c2": c2, "cpa": cpa, "cin": mim16, "cs": cs, "rt": rt, "rs": rs, "rd": rd,
