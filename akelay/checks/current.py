@@ -1,5 +1,6 @@
 """DC current density of drawn paths, read from the layout: metal widths across each path and cuts per level."""
 
+import json
 import math
 import numbers
 
@@ -43,7 +44,11 @@ def positive(value):
 
 
 def short(value):
-    text = repr(value)
+    """VALUE as the pin file writes it, cut to one short line."""
+    try:
+        text = json.dumps(value)
+    except (TypeError, ValueError):
+        text = repr(value)
     return text if len(text) <= 60 else text[:57] + "..."
 
 
