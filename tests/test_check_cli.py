@@ -199,6 +199,18 @@ def test_terminals_of_a_cell_without_wiring_fail(q1, tmp_path):
     assert not (tmp_path / "t.json").exists()
 
 
+def test_ring_keeps_the_rms_currents(strap, tmp_path, capsys):
+    run = akelay_cli("cell", "guard_ring", "--around", strap, "--kind", "ptap", "--out", tmp_path / "strap_ring")
+    assert run.returncode == 0, run.stderr
+    inner = json.loads(strap.with_suffix(".pins.json").read_text())["current_paths"]["rms"]
+    ring = json.loads((tmp_path / "strap_ring.pins.json").read_text())["current_paths"]["rms"]
+    assert ring == inner and ring
+    status, out, err = in_process(capsys, "check", "current", tmp_path / "strap_ring", "--pending",
+                                  PENDING / "empty", "--levels")
+    assert (status, err) == (0, ""), out
+    assert "not given" not in out
+
+
 def test_ring_around_garbled_paths_fails(q1, tmp_path):
     copy = edited(q1, tmp_path, edits("garbled_ring.txt"))
     run = check_refused(tmp_path, ["cell", "guard_ring", "--around", copy, "--out", tmp_path / "ring"],

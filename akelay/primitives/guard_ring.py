@@ -53,7 +53,7 @@ def guard_ring(around, kind="ptap", width=1.0, margin=1.0, net=None, name=None):
     cell = Cell(name, ports)
     cell.instance("0", around, around.ports)
     cell.paths, cell.currents = list(around.paths), dict(around.currents)
-    cell.required, cell.series = dict(around.required), dict(around.series)
+    cell.required, cell.series, cell.rms = dict(around.required), dict(around.series), dict(around.rms)
     for pin in around.pins:
         cell.pin(pin["name"], pin["metal"], pin["box"])
     (x0, y0), (x1, y1) = around.bbox()
