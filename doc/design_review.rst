@@ -322,7 +322,8 @@ change.
        that ``check current`` then fails on ``pa_core:em:gnd_strap``.
    * - L6
      - The 50 mA strap current named no run.
-     - ``tools/pa_currents.py`` runs the schematic at typ, ws and bs at full
+     - ``tools/pa_currents.py`` (removed after commit 55a977b) ran the
+       schematic at typ, ws and bs at full
        drive with ideal bias set for 5.67 mA at rest. The greatest DC current
        per strap over the corners and the time steps tried (Q1 emitter
        44.46 mA, MID 42.63 mA, Q2 collector 38.90 mA, B1 3.71 mA, VB2
@@ -356,14 +357,15 @@ change.
      - Each now fails. The cache key holds a hash of the kit's PCell
        library, and KLayout writes to a temporary name that is renamed when
        it is complete.
-     - ``tests/test_pcell.py``, ``tests/test_r12_timing.py``, the ``test``
-       target.
+     - ``tests/test_pcell.py``, ``tests/test_r12_timing.py`` (removed with
+       its tool after commit 55a977b), the ``test`` target.
    * - L10
      - Magic extracts no resistance in the wires to an npn13G2, so strap
        resistance never reaches the benches.
      - The resistance of every device terminal is computed from the drawing
        (``make terminals``) and added to the extraction by
-       ``tools/npn_series.py``. On the R12 bench it lowers the rest current
+       ``python -m akelay netlist series`` (``tools/npn_series.py`` until
+       commit 55a977b). On the R12 bench it lowers the rest current
        by 3.8 % and the VPA current by 3.6 %. The spec benches run on that
        netlist (``make extracted``).
      - Pending row ``pa_core:extraction:npn_wires`` (tool), the section on

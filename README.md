@@ -40,7 +40,7 @@ The following must already be on the machine:
 | `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json` |
 | `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending` |
 | `terminals` | `gds`, then the series resistance of every HBT terminal out to its port, also written to `build/pa_core.terminals.json` |
-| `extracted` | `terminals`, then Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`) with a resistor added in series with every HBT terminal, written to `build/pa_core.series.spice`, the netlist that the benches simulate |
+| `extracted` | `terminals`, then Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`) and `python -m akelay netlist series`, which adds a resistor in series with every HBT terminal and writes `build/pa_core.series.spice`, the netlist that the benches simulate |
 | `drc`, `lvs`, `pex` | `gds` (`extracted` for `pex`), then the one sign-off group (`--only drc` and so on) |
 | `unit` | set-up, then the pytest tests alone |
 | `test` | set-up, `pytest -q tests`, `current`, `extracted`, the full sign-off, then `signoff/pending`; a missing pending list fails it |
@@ -83,30 +83,31 @@ Every length is on the 0.005 um drawing grid. `cell hbt_array` refuses a current
 
 A bad parameter, an unknown kit or a missing or unreadable `--around` file set ends the command with exit code 2 and a message that names the bad value. No file of the output set is left behind in that case.
 
-PCells are made once per parameter set and kit version (a hash of the kit's PCell library) and cached as GDS files under `$AKELAY_BUILD/pcell` (default `build/pcell`). KLayout writes each file under a temporary name, which is renamed only when the run is complete. The first call of a new variant takes a few seconds.
+PCells are made once per parameter set and kit version (a hash of the kit's PCell library) and cached as GDS files under `$AKELAY_BUILD/pcell` (default `build/pcell`). Every KLayout run works in a folder of its own there (`run.PID.N`) with a private TMPDIR, because the kit's PCell library writes temporary files under fixed names that two runs would otherwise share. The PCell script stops if Python's temporary folder inside KLayout is not that folder. Each GDS is written in the run folder and moved into the cache only when the run is complete. The folder is removed after a clean run and kept, with the request and KLayout's log, after a failed one. The first call of a new variant takes a few seconds.
 
 ## Checking a cell
 
 ```
-python -m akelay check current build/pa_core --pending signoff/pending
+python -m akelay check current build/pa_core --pending signoff/pending [--levels]
 python -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
 ```
 
-`check current` reads the GDS and the current paths stored in the pin file, holds every level (contacts and vias per level, metal widths across each path) to the process specification's DC limits, and prints the largest DC current per device that each drawn path carries. An item that fails is OPEN if its row `CELL:em:ITEM` stands in the pending list and FAIL otherwise, and a listed item that holds fails too. The command exits 1 on FAIL and 2 when it cannot run (a missing file, pending list or path). `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port.
+`check current` reads the GDS and the current paths stored in the pin file. It holds the mean current of every level (contacts and vias per level, metal widths across each path) to the DC limits of the process specification, Section 2.15, and prints the largest DC current per device that each drawn path carries. A strap's narrowest width is found exactly from the vertex coordinates of its merged shapes, 45-degree edges included. The specification gives no RMS limit, so the RMS current at full drive (`current_paths.rms`, per terminal, or per path where an item names its own figure) is printed beside the mean and not held, and `not given` stands where the pin file has none. `--levels` prints every level.
+
+An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it, and FAIL otherwise. Rows are matched as signoff matches them (`*` in CELL and ITEM, and a row without ITEM covers the whole cell). A row of the cell that names no item fails, and so does a row under which every item holds. The command exits 1 on FAIL. It exits 2 when it cannot run, for example on a missing file or pending list, a garbled path, an axis other than x or y, or a current, share, box or weight that is not a finite positive number. `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port, with each strap's squares integrated over its drawn width.
 
 ## Benches and tools
 
-`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance.
+`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
 
 The rest run outside CI and write their figures to the notes in `doc/`, which name each run.
 
 | script | does |
 | --- | --- |
 | `benches/pa_full_drive.sp` | RMS currents of RT, RS and RD at full drive, run by hand on the extracted core (`doc/pa_sp.md`) |
-| `tools/pa_currents.py` | DC and RMS current of every HBT terminal and strap at full drive, per corner (`doc/pa_currents.md`); its deck feeds B1 through its own DC block and RT, so it runs only on the core before the input side was drawn and refuses the present one |
-| `tools/r12_timing.py` | times the 60-period transient of `benches/r12_tran.sp`; `--series FILE` reruns it with the terminal resistances (`doc/r12_transient.md`); like `pa_currents.py`, it takes only the five-port core of its note |
-| `tools/npn_series.py` | writes a copy of an extracted pa_core with a resistor in series with every HBT terminal |
+
+`tools/pa_currents.py` and `tools/r12_timing.py` ran only the five-port core and were removed after commit 55a977b. Their figures stand in `doc/pa_currents.md` and `doc/r12_transient.md`.
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, and the measurement scripts of `tools/`. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 79 to 93 s on an 8-core machine (2026-12-23).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, and the PCell runner's private folders. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 156 s for 769 tests on an 8-core machine shared with other runs (2026-12-23).

@@ -16,7 +16,7 @@ Resistances are those of the kit's model at the typical corner (`rppd_array`, he
 
 ## Why the output needs a snubber
 
-Design review R3 expected trouble only at low frequency. The extraction showed a second problem. Magic puts 48 fF between RFOUT and MID, about 12 fF per Q2 device, across Q2's collector and emitter. With Q2's base held at AC ground, that capacitance feeds the collector back into the emitter in phase, and the output conductance turns negative above about 4 GHz. On the extraction of the layout before this change (sha256 ab7c21da989e, with the terminal resistors of `tools/npn_series.py`), with CIN, RT and C1 as ideal bench elements and fixed bias (VT 0.80 V, VB2 1.4 V, typ), |S22| reached 1.037 at 17 GHz and mu fell to 0.862 near 16.6 GHz. The schematic netlist, on the same bench, stays above 1 everywhere (least value 1.00011 at 0.2 GHz, |S22| 0.966 at 17 GHz).
+Design review R3 expected trouble only at low frequency. The extraction showed a second problem. Magic puts 48 fF between RFOUT and MID, about 12 fF per Q2 device, across Q2's collector and emitter. With Q2's base held at AC ground, that capacitance feeds the collector back into the emitter in phase, and the output conductance turns negative above about 4 GHz. On the extraction of the layout before this change (sha256 ab7c21da989e, with the terminal resistors of `tools/npn_series.py`, now `python -m akelay netlist series`), with CIN, RT and C1 as ideal bench elements and fixed bias (VT 0.80 V, VB2 1.4 V, typ), |S22| reached 1.037 at 17 GHz and mu fell to 0.862 near 16.6 GHz. The schematic netlist, on the same bench, stays above 1 everywhere (least value 1.00011 at 0.2 GHz, |S22| 0.966 at 17 GHz).
 
 These runs on that extraction located the cause (the capacitor edits were made on the netlist without the terminal resistors):
 
@@ -89,7 +89,7 @@ An earlier version of this table gave RT's DC current without its sign. We reran
 
 RT's segments are held to 1.25 times 8.68 mA and RS's to 1.25 times 5.70 mA as if these were DC. Both are below the 13.2 mA of four 4 um segments, whose head contacts (11 of 0.3 mA each) set the limit. RD is drawn for 0.5 mA. The bias stays fixed at its rest value in this run, so Q1's base current at full drive comes through RT from an ideal VT, as it will not once the bias generator holds Q1's current.
 
-The metal on the input side is sized for Q1's DC base current, as every strap of the core is sized for DC. A probe run of the same deck at ws with more probes gave 16.3 mA RMS through LIN and CIN and 10.9 mA RMS (2.38 mA DC) into Q1's base. Held like RT, as if RMS were DC, the B1 strap (4.64 mA), the B1 drop to the channel and the VT strap (6.0 mA each), the TopVia1 of the B1 stack (16.8 mA) and the Metal2 links into RT's and RS's straps (9.65 and 6.32 mA) would be short. Whether the RMS currents of the straps are held to the DC limits is part of the open strap check (`unbuilt:check:strap_current`).
+The metal on the input side is sized for Q1's DC base current, as every strap of the core is sized for DC. A probe run of the same deck at ws with more probes gave 16.3 mA RMS through LIN and CIN and 10.9 mA RMS (2.38 mA DC) into Q1's base. Held like RT, as if RMS were DC, the B1 strap (4.64 mA), the B1 drop to the channel and the VT strap (6.0 mA each), the TopVia1 of the B1 stack (16.8 mA) and the Metal2 links into RT's and RS's straps (9.65 and 6.32 mA) would be short. The process specification gives DC limits only (Section 2.15), so `make current` holds the mean current of these straps and prints their RMS beside it without holding it. RT's and RS's segments stay drawn for their RMS currents, which is more than their mean.
 
 ## Crossings run outside CI
 
