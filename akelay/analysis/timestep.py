@@ -1,0 +1,80 @@
+import math
+import numbers
+from typing import NamedTuple
+
+SENSES = ("min", "max")
+
+
+class TimeStepError(ValueError):
+    pass
+
+
+class Held(NamedTuple):
+    coarse: float      # f(T/200)
+    fine: float        # f(T/400)
+    estimate: float    # f* = 2 f(T/200) - f(T/400)
+    correction: float  # |f(T/200) - f(T/400)|
+    held: float        # f* moved by the correction towards the limit
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TimeStepError(f"{name} {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise TimeStepError(f"{name} {value} is not finite")
+    return value
+
+
+def _sense(sense):
+    if sense not in SENSES:
+        raise TimeStepError(f"limit sense {sense!r} is neither 'min' nor 'max'")
+    return sense
+
+
+# LINEAR FIGURES
+# The HBT transient departs from the model's own solution by an error proportional to 1/step, so the
+# coarser step is the better one and the extrapolation runs towards a larger step, not a smaller one.
+def estimate(coarse, fine):
+    """f* from f(T/200) and f(T/400), both in a linear unit (mW, mA, V, %)."""
+    return 2 * _finite(coarse, "f(T/200)") - _finite(fine, "f(T/400)")
+
+
+def correction(coarse, fine):
+    return abs(_finite(coarse, "f(T/200)") - _finite(fine, "f(T/400)"))
+
+
+def hold(coarse, fine, sense):
+    """The figure held against a limit: f* moved by the correction downwards for a 'min' limit and
+    upwards for a 'max' limit."""
+    sense = _sense(sense)
+    centre, margin = estimate(coarse, fine), correction(coarse, fine)
+    held = centre - margin if sense == "min" else centre + margin
+    return Held(float(coarse), float(fine), centre, margin, held)
+
+
+# DB FIGURES
+def to_linear(db):
+    return 10 ** (_finite(db, "dB figure") / 10)
+
+
+def to_db(linear, name="figure"):
+    linear = _finite(linear, name)
+    if linear <= 0:
+        raise TimeStepError(f"{name} {linear:.6g} is not positive, so it has no value in dB")
+    return 10 * math.log10(linear)
+
+
+def hold_db(coarse, fine, sense):
+    """hold() for a power figure in dB (dBm, dBc): the rule runs on the power (mW, or the power ratio)
+    and the results are given in dB again, the correction as the dB distance of the held figure from f*."""
+    sense = _sense(sense)
+    linear = hold(to_linear(coarse), to_linear(fine), sense)
+    centre = to_db(linear.estimate, "f*")
+    held = to_db(linear.held, "held figure")
+    return Held(float(coarse), float(fine), centre, abs(centre - held), held)
+
+
+def meets(value, limit, sense):
+    value, limit = _finite(value, "figure"), _finite(limit, "limit")
+    return value >= limit if _sense(sense) == "min" else value <= limit
