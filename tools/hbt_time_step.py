@@ -571,7 +571,8 @@ def rule_tables(runs):
         header = (["figure", "sense", "f(T/200)", "f(T/400)", "f*", "correction", "held"]
                   + [f"f(T/{steps})" for steps in others]
                   + [f"limit from T/{first} and T/{second}" for first, second in pairs]
-                  + ["held on the safe side"])
+                  + ["held on the safe side of the T/400, T/800 limit"]
+                  + (["change T/400 to T/800 over change T/200 to T/400"] if 800 in done else []))
         rows = []
         for key, unit, sense, in_db in FIGURES:
             hold = timestep.hold_db if in_db else timestep.hold
@@ -583,7 +584,9 @@ def rule_tables(runs):
             row = [f"{key} ({unit})", sense, f"{held.coarse:.4f}", f"{held.fine:.4f}", f"{held.estimate:.4f}",
                    f"{held.correction:.4f}", f"{held.held:.4f}"]
             row += [f"{by_steps[steps].figures[key]:.4f}" for steps in others]
-            safe = True
+            # T/100 does not resolve the waveform, and by T/3200 the error no longer grows as 1/step, so only
+            # the next pair after the rule's own is used to judge the held figure.
+            safe = "n/a"
             for pair in pairs:
                 values = [by_steps[steps].figures[key] for steps in pair]
                 try:
@@ -595,8 +598,18 @@ def rule_tables(runs):
                     row.append("none")
                     continue
                 row.append(f"{limit:.4f}")
-                safe = safe and timestep.meets(limit, held.held, sense)
-            rows.append(row + ["yes" if safe else "no"])
+                if pair == (400, 800):
+                    safe = "yes" if timestep.meets(limit, held.held, sense) else "no"
+            row.append(safe)
+
+            # A pure 1/step error gives 2 here, because the step count grows by 400 against 200.
+            if 800 in done:
+                values = [by_steps[steps].figures[key] for steps in (200, 400, 800)]
+                if in_db:
+                    values = [timestep.to_linear(value) for value in values]
+                first, second = values[0] - values[1], values[1] - values[2]
+                row.append(f"{second / first:.2f}" if first else "n/a")
+            rows.append(row)
         print(markdown(header, rows))
 
 
