@@ -380,3 +380,137 @@ change.
        2 % of the power at f0, with RD for the low end. Q2's base impedance
        is kept low, so C2 has no series resistor.
      - ``pa_sp`` ``mu_min`` at typ, ws and bs (``doc/pa_sp.md``).
+
+Review of the second landing
+----------------------------
+
+The landing of the input side, the network, ``pa_sp`` and the first repair was
+read, its figures were rerun, a random draw of 16 layout faults went through
+signoff's drc and lvs and the current check (5 caught, 11 harmless survivors),
+and the core was run at several time steps. The findings are numbered as in
+that review. P1 comes from the review of the plan for the bias layout, the
+integration and the reuse tests, and is built here because it sets the rule
+for T1. The other findings of that review belong to the bias generator, its
+layout and the reuse tests, and get their rows when those land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - blocker
+     - ngspice's transient of the npn13G2v does not hold the model's own DC
+       solution in saturation. One device at VBE 0.85 V and VCE 0.2 V reads
+       8.353, 8.313, 8.233 and 8.079 mA at 4, 2, 1 and 0.5 ps against
+       8.395 mA at DC (``rth`` 0), and the core at typ and rated drive moves
+       0.28 dB in Pout and 12 % in VPA current from T/200 to T/3200. A finer
+       step is the less accurate one.
+     - The study is committed as decks, a script and a note. Every
+       large-signal figure is taken at T/200 and T/400 and held by the rule of
+       P1. Q2 saturates hard at every corner and drive (least vCE 60 to
+       150 mV), Q1 stays at the edge (0.33 to 0.49 V).
+     - ``doc/hbt_time_step.md`` (runs of 2026-12-23 on the extraction
+       711b9a078a18), ``benches/npn_step_constant.sp``,
+       ``benches/pa_time_step.sp``, ``tools/hbt_time_step.py`` and
+       ``tests/test_hbt_time_step.py``. ``pa_tran`` will apply the rule
+       (pending row ``pa:spec:pout`` and the other large-signal rows).
+   * - P1
+     - blocker
+     - The worse of two time steps is no bound. Pout at ws and 0 dBm reads
+       11.13, 11.03 and 10.71 dBm at T/200, T/800 and T/3200, so a rule that
+       takes the worse of two steps prints 0.10 dB where the next step is
+       0.32 dB lower.
+     - f* = 2 f(T/200) - f(T/400) in linear units, held with the correction
+       abs(f(T/200) - f(T/400)) in the worse direction. With the diagnostic
+       card (``gamm`` and ``qco`` at zero) the core converges, and T/200 is
+       within 0.004 dB of T/800 in Pout. The held figure is on the safe side
+       of the large-step limit from T/400 and T/800 for every figure at every
+       corner and drive, except H2 and H3 at bs and full drive (0.07 and
+       0.28 dB, at -63 and -72 dBc).
+     - ``akelay/analysis/timestep.py`` with ``tests/test_timestep.py``
+       (unequal values in both orders, both senses of a limit, figures just
+       past a limit, garbled input), and the rule tables of
+       ``doc/hbt_time_step.md``. The diagnostic card does not saturate Q2,
+       so no run shows directly that T/200 resolves the waveform with the
+       kit's card. That premise is stated in the note.
+   * - T2
+     - major
+     - A pin file whose terminal current is -100, 0 or true passes the
+       current check, and text or null crash it.
+     - Every current, required current, RMS figure, share, weight and box
+       coordinate must be a finite positive number, and an axis must be x or
+       y. Anything else is refused with one line and exit 2.
+     - ``tests/test_check_cli.py`` (``test_review_currents_are_refused`` on
+       the review's rppd cell, and ``test_garbled_number_is_refused`` over
+       the edits of ``tests/cases/current/garbled_strap.txt``) and
+       ``tests/test_current.py``.
+   * - T3
+     - major
+     - A 0.4 um long, 0.2 um wide neck in a 2 um Metal1 strap falls between
+       the 0.5 um cuts and passes at 1.5 mA.
+     - A run's shapes are merged and clipped to its box, and the width is
+       taken at every vertex coordinate, so the narrowest width and the
+       resistance are exact, with 45-degree edges too. The pa_core terminal
+       resistances are unchanged, because its runs have constant widths.
+     - ``tests/test_current.py`` on the layouts of
+       ``tests/cases/current/necks.json`` (the review's neck, 0.1 um necks
+       between the old cuts and at both ends, a 150 um run, necks in both
+       orders, 45-degree cases), each at its limit and just past it.
+   * - T4
+     - minor
+     - A pending row CELL:em:ITEM that names no item (``r:em:plus_straps``)
+       passes silently.
+     - Rows are matched as signoff matches them. A row of the cell that names
+       no item fails, as does a row under which every item holds.
+     - ``tests/test_check_cli.py`` (pending rows), with the lists in
+       ``tests/cases/current/pending/``.
+   * - T5
+     - major
+     - The kit's PCell library writes and removes temporary files of fixed
+       name (12 of them, not only ``bondpad_code_pre.py``), so two KLayout
+       runs that share a temporary folder stop each other, and KLayout still
+       exits 0.
+     - Every KLayout run gets its own run folder under the PCell cache with a
+       private TMPDIR, made before KLayout starts. The PCell script stops when
+       Python's temporary folder is not that folder. A folder that cannot be
+       made stops the run with one line.
+     - ``tests/test_pcell.py`` (two generations at once with their own build
+       folders, a cache that cannot be made, a missing TMPDIR under real
+       KLayout). The concurrent test would seldom have failed on the old code
+       either, because the clash hit about one start in 20.
+   * - T6
+     - minor
+     - README showed ``--input-ohm R X``, which exits 2, and doc/pa_sp.md gave
+       RT's DC current as positive with a formula that is positive from B1
+       into VT, while the text said it flows from VT into B1.
+     - README shows ``--input-ohm R,X``. The deck was rerun at typ, ws and
+       bs. It gives -1.293, -2.666 and -0.342 mA, so the sentence was right
+       and the table now carries the sign.
+     - ``tests/test_network.py`` (the README's form against the parser, and
+       the committed network against the command in its first line), and the
+       rerun named in doc/pa_sp.md.
+   * - T7
+     - minor
+     - ``make extracted`` ran a script in tools/ that imported another tool
+       in a circle, and two tools refused the present core.
+     - The reader and the series copy are in ``akelay/netlist.py``, run by
+       ``python -m akelay netlist series``. ``tools/pa_currents.py`` and
+       ``tools/r12_timing.py`` were deleted, not ported, with their decks.
+       The series netlist is the same as before apart from its first line.
+     - ``tests/test_netlist.py`` with the inputs of ``tests/cases/netlist/``.
+   * - T8
+     - major
+     - RMS currents on the input side exceed the DC limits, and the process
+       specification gives DC limits only.
+     - ``make current`` holds the mean current of every level and prints its
+       RMS at full drive beside it, labelled as not held. The printed RMS
+       exceeds the DC limit on the B1 strap and drop, the VT and VB2 straps,
+       both base straps and the base fingers.
+     - ``tests/test_current.py`` and ``tests/test_check_cli.py`` (RMS
+       columns, a missing figure printed as such, a ring that keeps the
+       table), and the reason of ``unbuilt:check:strap_current``.

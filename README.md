@@ -105,9 +105,10 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 | script | does |
 | --- | --- |
 | `benches/pa_full_drive.sp` | RMS currents of RT, RS and RD at full drive, run by hand on the extracted core (`doc/pa_sp.md`) |
+| `tools/hbt_time_step.py` | the npn13G2v time-step study (`doc/hbt_time_step.md`): one device at constant bias (`benches/npn_step_constant.sp`) and the core at each corner, drive and step (`benches/pa_time_step.sp`), with the time-step rule applied; one run folder per ngspice run under `build/hbt_time_step/` |
 
 `tools/pa_currents.py` and `tools/r12_timing.py` ran only the five-port core and were removed after commit 55a977b. Their figures stand in `doc/pa_currents.md` and `doc/r12_transient.md`.
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, and the PCell runner's private folders. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 156 s for 769 tests on an 8-core machine shared with other runs (2026-12-23).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`), and the parsing of the time-step study. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 156 s for 769 tests on an 8-core machine shared with other runs (2026-12-23).
