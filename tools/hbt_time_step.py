@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 from akelay.analysis import spectrum, timestep  # noqa: E402
 from akelay.analysis.spectrum import SpectrumError  # noqa: E402
 from akelay.analysis.timestep import TimeStepError  # noqa: E402
+from akelay.netlist import NetlistError, logical_lines  # noqa: E402
 
 KIT = "ihp-sg13g2"
 OUT = ROOT / "build" / "hbt_time_step"
@@ -124,20 +125,6 @@ def replace_line(text, pattern, line, deck):
     return re.sub(pattern, lambda match: line, text, flags=re.M)
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s[;$]", " " + line, maxsplit=1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
-    return lines
-
-
 # MODEL CARDS
 def kit_models():
     pdk_root = os.environ.get("PDK_ROOT")
@@ -211,7 +198,10 @@ def devices(text):
     """The npn13G2v devices of Q1 and Q2 in pa_core, with their own collector, base and emitter nodes as
     ngspice names them from the testbench (XPA). The extraction with terminal resistors names them
     q1_K_c and so on; the schematic places Q1 and Q2 as calls of pa_q1 and pa_q2."""
-    lines = logical_lines(text)
+    try:
+        lines = logical_lines(text)
+    except NetlistError as error:
+        raise RunError(str(error)) from None
     body, ports, inside = [], None, False
     for line in lines:
         tokens = line.split()

@@ -1,11 +1,10 @@
 import math
-import re
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+from . import wrdata
+
 WHOLE_PERIODS = 1e-6  # tolerance on the number of periods in a window
 
 
@@ -20,59 +19,19 @@ class Spectrum(NamedTuple):
 
 
 # NGSPICE WRDATA TABLE
-def _number(token, where):
-    if not NUMBER.fullmatch(token):
-        raise SpectrumError(f"{where}: {token!r} is not a number")
-    value = float(token)
-    if not math.isfinite(value):
-        raise SpectrumError(f"{where}: {token!r} is not a finite number")
-    return value
-
-
 def read_table(path):
     """(time, {vector name: values}) from a transient table written by wrdata with wr_singlescale and
     wr_vecnames set. Lines starting with '*' ahead of the header are comments."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpectrumError(f"{path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise SpectrumError(f"{path} is not a text file") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    while lines and lines[0][1][0].startswith("*"):
-        lines.pop(0)
-    if not lines:
-        raise SpectrumError(f"{path} is empty")
-    header_number, header = lines[0]
-    if header[0].lower() != "time":
-        raise SpectrumError(f"{path}:{header_number}: the first column must be time "
-                            "(wrdata needs wr_vecnames set)")
-    names = [name.lower() for name in header]
+    header_number, names, table = wrdata.read(path, "time", "s", SpectrumError, comments=True)
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise SpectrumError(f"{path}:{header_number}: {', '.join(duplicates)} written more than once "
                             "(wrdata needs wr_singlescale set)")
-    if len(header) < 2:
+    if len(names) < 2:
         raise SpectrumError(f"{path}:{header_number}: no vector after time")
-
-    rows = []
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(header):
-            raise SpectrumError(f"{path}:{number}: {len(tokens)} values under {len(header)} column names")
-        rows.append([_number(token, f"{path}:{number}") for token in tokens])
-    if len(rows) < 2:
-        raise SpectrumError(f"{path} holds {len(rows)} data rows, at least 2 are needed")
-    table = np.array(rows)
-
-    time = table[:, 0]
-    steps = np.flatnonzero(np.diff(time) <= 0)
-    if steps.size:
-        number = lines[steps[0] + 2][0]
-        raise SpectrumError(f"{path}:{number}: time {time[steps[0] + 1]:.15g} s does not increase "
-                            f"from {time[steps[0]]:.15g} s")
-    return time, {name: table[:, index] for index, name in enumerate(names[1:], 1)}
+    if len(table) < 2:
+        raise SpectrumError(f"{path} holds {len(table)} data rows, at least 2 are needed")
+    return table[:, 0], {name: table[:, index] for index, name in enumerate(names[1:], 1)}
 
 
 # WINDOW

@@ -1,12 +1,11 @@
 import math
-import re
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
+from . import wrdata
+
 S_NAMES = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 class StabilityError(ValueError):
@@ -111,18 +110,6 @@ def s11_db_at(frequency, s11, f):
 
 
 # NGSPICE WRDATA TABLE
-def _number(token, path, number):
-    try:
-        value = float(token)
-    except ValueError:
-        value = None
-    if value is not None and not math.isfinite(value):
-        raise SpTableError(f"{path}:{number}: {token!r} is not a finite number")
-    if value is None or not NUMBER.fullmatch(token):
-        raise SpTableError(f"{path}:{number}: {token!r} is not a number")
-    return value
-
-
 def read_sp_table(path):
     """Frequency and the four S parameters of ports 1 and 2, written by wrdata with wr_singlescale and
     wr_vecnames set."""
@@ -133,25 +120,7 @@ def read_sp_table(path):
 def read_s_columns(path, vectors):
     """Frequency and the complex VECTORS of a wrdata table; each takes two columns under its name,
     the real part first."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpTableError(f"{path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise SpTableError(f"{path} is not a text file") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise SpTableError(f"{path} is empty")
-    header_number, header = lines[0]
-    names = [name.lower() for name in header]
-    if names[0] != "frequency":
-        raise SpTableError(f"{path}:{header_number}: the first column must be frequency "
-                           "(wrdata needs wr_vecnames set)")
-    if names.count("frequency") != 1:
-        raise SpTableError(f"{path}:{header_number}: frequency is written more than once "
-                           "(wrdata needs wr_singlescale set)")
+    header_number, names, table = wrdata.read(path, "frequency", "Hz", SpTableError)
 
     # COLUMNS
     where = {}
@@ -164,20 +133,7 @@ def read_s_columns(path, vectors):
                                f"real and imaginary, and has {len(found)}")
         where[name] = found[0]
 
-    # ROWS
-    rows = []
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(header):
-            raise SpTableError(f"{path}:{number}: {len(tokens)} values under {len(header)} column names")
-        rows.append([_number(token, path, number) for token in tokens])
-    if not rows:
+    if not len(table):
         raise SpTableError(f"{path} holds no data rows")
-    table = np.array(rows)
-
     frequency = table[:, 0]
-    steps = np.flatnonzero(np.diff(frequency) <= 0)
-    if steps.size:
-        number = lines[steps[0] + 2][0]
-        raise SpTableError(f"{path}:{number}: frequency {frequency[steps[0] + 1]:.9g} Hz does not "
-                           f"increase from {frequency[steps[0]]:.9g} Hz")
     return frequency, [table[:, where[name]] + 1j * table[:, where[name] + 1] for name in vectors]
