@@ -22,7 +22,8 @@ def _number(token, where, error):
 def read(path, scale, unit, error, comments=False):
     """Line number of the header, lower-case column names and the table of numbers of a file that
     ngspice's wrdata wrote with wr_vecnames and wr_singlescale set. SCALE names the first column, which
-    must rise from row to row. With COMMENTS, lines starting with '*' ahead of the header are skipped."""
+    must rise from row to row, and None takes whatever name ngspice gave it (temp-sweep, i-sweep). With
+    COMMENTS, lines starting with '*' ahead of the header are skipped."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -38,7 +39,11 @@ def read(path, scale, unit, error, comments=False):
         raise error(f"{path} is empty")
     header_number, header = lines[0]
     names = [name.lower() for name in header]
-    if names[0] != scale:
+    if scale is None:
+        if NUMBER.fullmatch(names[0]):
+            raise error(f"{path}:{header_number}: no header of vector names (wrdata needs wr_vecnames set)")
+        scale = names[0]
+    elif names[0] != scale:
         raise error(f"{path}:{header_number}: the first column must be {scale} (wrdata needs wr_vecnames set)")
     if names.count(scale) != 1:
         raise error(f"{path}:{header_number}: {scale} is written more than once "
