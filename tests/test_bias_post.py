@@ -365,3 +365,17 @@ def test_unknown_bench_refused(tmp_path):
     done = post(tmp_path, "ac")
     assert done.returncode == 2
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+# NGSPICE TABLES
+def test_tables_as_ngspice_writes_them(tmp_path):
+    # iq1 = 3.3 V / 1 kohm (1 + 2e-3 (T - 27)), so the spread is 100 (1/0.866 - 1/1.116), and VB2 sits
+    # behind 5 ohm with the gate 0.75 V above it
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(POST_CASES / "dc_load.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "dc_load.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert figures(post(tmp_path, "dc")) == {"iq_spread_pct": pytest.approx(100 * (1 / 0.866 - 1 / 1.116), rel=1e-5)}
+    assert figures(post(tmp_path, "load", "--full-ma", "10")) == pytest.approx(
+        {"vb2_shift_mv": 20.0, "vb2_shift_full_mv": 60.0, "vb2_headroom_v": 3.3 - 2.16}, rel=1e-6)

@@ -109,6 +109,18 @@ def test_ringing_regulated_node_reads_high():
     assert step.overshoot == pytest.approx(math.exp(-math.pi / 24), rel=1e-3)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the largest deviation is taken as the initial one, so a swing "
+                   "past the settled value larger than the move toward it reads as the initial deviation and the "
+                   "response reads no overshoot")
+def test_swing_larger_than_the_initial_deviation():
+    # from 1 V below the settled value to about 1.5 V above it, then back without ringing
+    time = grid(4e-6, 0.5e-9)
+    t = after(time)
+    values = 1.0 - np.exp(-t / 20e-9) + 2.2 * (np.exp(-t / 200e-9) - np.exp(-t / 20e-9))
+    step = step_response(time, stimulus(time), values)
+    assert step.overshoot > 1.0
+
+
 # SETTLING
 def test_drift_does_not_settle():
     time = grid(2e-6, 1e-9)
