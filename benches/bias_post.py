@@ -57,6 +57,10 @@ def reaches(scale, point, reach):
     return scale[0] <= point + reach and scale[-1] >= point - reach
 
 
+def clamp(scale, point):
+    return min(max(point, scale[0]), scale[-1])
+
+
 # BIAS_DC
 def dc_figures(folder):
     path = folder / "dc_temp.txt"
@@ -70,8 +74,7 @@ def dc_figures(folder):
     typical = float(np.interp(27.0, temperature, iq1))
     if not typical > 0:
         raise PostError(f"{path}: iq1 at 27 C is {typical:.6g} A, not positive")
-    low, high = (min(max(point, temperature[0]), temperature[-1]) for point in (TEMPERATURES_C[0], TEMPERATURES_C[-1]))
-    current = over(temperature, iq1, low, high)
+    current = over(temperature, iq1, clamp(temperature, TEMPERATURES_C[0]), clamp(temperature, TEMPERATURES_C[-1]))
     return {"iq_spread_pct": 100 * (current.max() - current.min()) / typical}
 
 
@@ -86,8 +89,7 @@ def load_figures(folder, full_ma=None):
             if not reaches(load, point, LOAD_REACH * abs(point)):
                 raise PostError(f"{path}: the load sweep runs from {load[0] * 1e3:.6g} to {load[-1] * 1e3:.6g} mA "
                                 f"and misses {point * 1e3:.6g} mA")
-        ends = [min(max(point, load[0]), load[-1]) for point in (-LOAD_LOCKED_A, high)]
-        held = over(load, vb2, *ends)
+        held = over(load, vb2, clamp(load, -LOAD_LOCKED_A), clamp(load, high))
         return 1e3 * (held.max() - held.min())
 
     figures = {"vb2_shift_mv": span_mv(LOAD_LOCKED_A)}
