@@ -4,5 +4,6 @@ from .cell import Cell, CellError, read
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
 from .primitives.mim_array import mim_array
+from .primitives.mos_pair import mos_pair
 
-__all__ = ["Cell", "CellError", "read", "guard_ring", "hbt_array", "mim_array"]
+__all__ = ["Cell", "CellError", "read", "guard_ring", "hbt_array", "mim_array", "mos_pair"]

@@ -16,6 +16,7 @@ from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
 from .primitives.mim_array import mim_array
+from .primitives.mos_pair import mos_pair
 from .primitives.rppd_array import rppd_array
 from .route import StrapError
 
@@ -67,6 +68,15 @@ def parser():
                       help="DC current from PLUS to MINUS, mA (default: the kit's limit of the segments)")
     rppd.add_argument("--out", required=True)
 
+    # Values of the MOS cells are read as text and checked by the generator, so that every bad one
+    # gives a single line
+    pair = kinds.add_parser("mos_pair")
+    pair.add_argument("--device", default="nmos", help="nmos or pmos (sg13_hv)")
+    pair.add_argument("--w", default="2", help="width of one finger, um")
+    pair.add_argument("--l", default="0.5", help="gate length, um")
+    pair.add_argument("--fingers", default="2", help="fingers of each half")
+    pair.add_argument("--out", required=True)
+
     ring = kinds.add_parser("guard_ring")
     ring.add_argument("--around", required=True, help="STEM of a cell written before")
     ring.add_argument("--kind", default="ptap")
@@ -96,6 +106,20 @@ def parser():
     series.add_argument("terminals", help="JSON of terminal resistances, ohm (check terminals --json)")
     series.add_argument("--out", required=True)
     return top
+
+
+def _number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise CellError(f"{what} {text!r} is not a number") from None
+
+
+def _whole(text, what):
+    try:
+        return int(text)
+    except ValueError:
+        raise CellError(f"{what} {text!r} is not a whole number") from None
 
 
 def _refuse_overloaded(cell):
@@ -148,6 +172,10 @@ def main(argv=None):
             _refuse_overloaded(made)
         elif args.primitive == "mim_array":
             made, out = mim_array(units=args.units, unit=args.unit, columns=args.columns), args.out
+        elif args.primitive == "mos_pair":
+            made = mos_pair(device=args.device, w=_number(args.w, "w"), l=_number(args.l, "l"),
+                            fingers=_whole(args.fingers, "fingers"))
+            out = args.out
         elif args.primitive == "rppd_array":
             made = rppd_array(w=args.w, l=args.l, segments=args.segments, mode=args.mode, dummies=args.dummies,
                               current_ma=args.current)

@@ -11,7 +11,10 @@ PCELL_LIBRARY = "SG13_dev"
 # LAYERS (number, datatype)
 ACTIV = (1, 0)
 CONT = (6, 0)
+GATPOLY = (5, 0)
 PSD = (14, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -65,6 +68,20 @@ CURRENT_PER_CONTACT_MA = 0.3
 CONTACT_SIZE = 0.16
 CONTACT_SPACE = 0.18
 
+# FRONT END (um)
+ACTIV_SPACE = 0.21                # Act.b
+CONTACT_POLY_ENCLOSURE = 0.07     # Cnt.d
+POLY_CONTACT_TO_ACTIV = 0.14      # Cnt.e
+METAL1_ENDCAP = 0.05              # M1.c1
+METAL2_WIDE_SPACE = 0.24          # M2.e, beside a line wider than 0.39 um
+METAL2_MIN_AREA = 0.144           # M2.d, um2
+TAP_MIN_UM = 0.78                 # ptap1_minLW and ntap1_minLW of the PCells
+# The ntap1 PCell draws nBuLay 0.24 um around its Activ, and the deck refuses an ntap1 narrower than 1 um
+NTAP_MIN_UM = 1.0                 # NBL.a
+NWELL_TAP_ENCLOSURE = 0.24        # NW.e
+NWELL_SPACE_OTHER_NET = 1.8       # NW.b1
+NBL_SPACE_OTHER_NET = 3.2         # NBL.c
+
 # RESISTANCE, typical values of the process specification (Sections 2.13 and 2.14)
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
              "TopMetal1": 0.018, "TopMetal2": 0.011}
@@ -77,6 +94,16 @@ HBT_NX = (1, 4)
 HBT_COUNT = (1, 16)
 HBT_LE_UM = {"npn13G2": (0.9, 0.9), "npn13G2v": (1.0, 5.0)}
 HBT_WE_UM = {"npn13G2": 0.07, "npn13G2v": 0.12}
+
+# sg13_hv MOS: model name and PCell name
+MOS_DEVICES = {"nmos": ("sg13_hv_nmos", "nmosHV"), "pmos": ("sg13_hv_pmos", "pmosHV")}
+MOS_W_UM = (0.3, 10.0)   # one finger
+MOS_L_UM = (0.45, 5.0)
+PAIR_FINGERS = (2, 8)    # per half
+MIRROR_FINGERS = (1, 8)  # per unit
+MIRROR_DRAINS = (1, 4)
+MIRROR_RATIO = (1, 8)
+MIRROR_UNITS = 16
 
 MIM_UNIT_UM = (5.0, 30.0)
 MIM_UNITS = (1, 16)
