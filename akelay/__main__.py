@@ -16,6 +16,7 @@ from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
 from .primitives.mim_array import mim_array
+from .primitives.mirror import mirror
 from .primitives.mos_pair import mos_pair
 from .primitives.rppd_array import rppd_array
 from .route import StrapError
@@ -76,6 +77,14 @@ def parser():
     pair.add_argument("--l", default="0.5", help="gate length, um")
     pair.add_argument("--fingers", default="2", help="fingers of each half")
     pair.add_argument("--out", required=True)
+
+    matched = kinds.add_parser("mirror")
+    matched.add_argument("--device", default="nmos", help="nmos or pmos (sg13_hv)")
+    matched.add_argument("--w", default="2", help="width of one finger, um")
+    matched.add_argument("--l", default="1", help="gate length, um")
+    matched.add_argument("--units", default="1,1", help="units on each drain, the reference first (1,4)")
+    matched.add_argument("--fingers", default="1", help="fingers of each unit")
+    matched.add_argument("--out", required=True)
 
     ring = kinds.add_parser("guard_ring")
     ring.add_argument("--around", required=True, help="STEM of a cell written before")
@@ -175,6 +184,11 @@ def main(argv=None):
         elif args.primitive == "mos_pair":
             made = mos_pair(device=args.device, w=_number(args.w, "w"), l=_number(args.l, "l"),
                             fingers=_whole(args.fingers, "fingers"))
+            out = args.out
+        elif args.primitive == "mirror":
+            units = tuple(_whole(text, "units entry") for text in args.units.split(","))
+            made = mirror(device=args.device, w=_number(args.w, "w"), l=_number(args.l, "l"), units=units,
+                          fingers=_whole(args.fingers, "fingers"))
             out = args.out
         elif args.primitive == "rppd_array":
             made = rppd_array(w=args.w, l=args.l, segments=args.segments, mode=args.mode, dummies=args.dummies,
