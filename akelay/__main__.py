@@ -88,10 +88,12 @@ def parser():
 
     ring = kinds.add_parser("guard_ring")
     ring.add_argument("--around", required=True, help="STEM of a cell written before")
-    ring.add_argument("--kind", default="ptap")
-    ring.add_argument("--width", type=grid_length, default=1.0)
-    ring.add_argument("--margin", type=grid_length, default=1.0)
-    ring.add_argument("--net", default=None)
+    ring.add_argument("--kind", default="ptap", help="ptap or ntap")
+    ring.add_argument("--width", type=grid_length, default=None, help="um (default 1)")
+    ring.add_argument("--margin", type=grid_length, default=None,
+                      help="um (default 1 for ptap, the least that NBL.c allows for ntap)")
+    ring.add_argument("--net", default=None, help="default for ptap: the inner cell's substrate port; "
+                                                  "needed for ntap")
     ring.add_argument("--out", default=None, help="default: STEM_ring")
 
     check = commands.add_parser("check", help="check a written file set")

@@ -88,6 +88,12 @@ def check_refused(folder, args, named):
     return run
 
 
+def layer_size(cell, layer):
+    boxes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    return (max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes),
+            max(b[1][1] for b in boxes) - min(b[0][1] for b in boxes))
+
+
 def check_one_line(run):
     lines = run.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("akelay: "), run.stderr
@@ -131,8 +137,45 @@ def test_kit_not_installed(tmp_path, monkeypatch):
 
 
 def test_guard_ring_refuses_unbuilt_kind(small_cell_stem):
-    check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--kind", "ntap",
-                                           "--out", small_cell_stem.with_name("ring")], "ntap")
+    check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--kind", "nwell",
+                                           "--out", small_cell_stem.with_name("ring")], "nwell")
+
+
+@pytest.mark.parametrize("options, named", [
+    ([], "needs the net"),
+    (["--net", "SUB"], "cannot tie SUB"),
+    (["--net", "VDD", "--margin", "3.435"], "margin 3.435"),
+    (["--net", "VDD", "--width", "0.995"], "width 0.995"),
+])
+def test_ntap_ring_refuses(small_cell_stem, options, named):
+    run = check_refused(small_cell_stem.parent, ["cell", "guard_ring", "--around", small_cell_stem, "--kind", "ntap",
+                                                 *options, "--out", small_cell_stem.with_name("ring")], named)
+    check_one_line(run)
+
+
+def test_ntap_ring(small_cell_stem):
+    stem = small_cell_stem.with_name("nring")
+    run = akelay_cli("cell", "guard_ring", "--around", small_cell_stem, "--kind", "ntap", "--net", "VDD",
+                     "--out", stem)
+    assert run.returncode == 0, run.stderr
+    info = check_file_set(stem, ["A", "SUB", "VDD"])
+    assert info["unpinned"] == ["SUB"]
+    assert [pin["metal"] for pin in info["pins"] if pin["name"] == "VDD"] == ["Metal1"]
+
+    # Activ of the ring 1 um wide and 3.44 um out from the cell, under one NWell 0.24 um wider on each side
+    top = next(cell for cell in gdstk.read_gds(str(stem.with_suffix(".gds"))).cells if cell.name == "nring")
+    activ = gdstk.boolean(top.get_polygons(layer=kit.ACTIV[0], datatype=kit.ACTIV[1], depth=0), [], "or")
+    nwell = gdstk.boolean(top.get_polygons(layer=kit.NWELL[0], datatype=kit.NWELL[1], depth=0), [], "or")
+    assert len(activ) == 1 and len(nwell) == 1
+    (ax0, ay0), (ax1, ay1) = activ[0].bounding_box()
+    (nx0, ny0), (nx1, ny1) = nwell[0].bounding_box()
+    assert (ax0, ay0, ax1, ay1) == pytest.approx((-4.44, -4.44, 6.44, 6.44))
+    assert (nx0, ny0, nx1, ny1) == pytest.approx((-4.68, -4.68, 6.68, 6.68))
+    assert activ[0].area() == pytest.approx(10.88 ** 2 - 8.88 ** 2)
+    assert nwell[0].area() == pytest.approx(11.36 ** 2 - 8.4 ** 2)
+    pieces = [reference.cell for reference in top.references if reference.cell.name.startswith("ntap1")]
+    assert len(pieces) == 4
+    assert all(min(layer_size(piece, kit.ACTIV)) >= 1.0 - 1e-9 for piece in pieces)
 
 
 def test_guard_ring_refuses_missing_around(tmp_path):

@@ -172,3 +172,10 @@ def test_pmos_pair_with_odd_fingers(tmp_path):
     assert {model for _, _, model, _ in lines} == {"sg13_hv_pmos"}
     drawn = drawn_transistors(stem.with_suffix(".gds"), "pp")
     assert len(drawn) == 9 and all(sizes == [(0.45, 0.3)] for sizes in drawn)
+
+
+def test_ptap_ring_ties_the_nmos_body(nmos_stem):
+    run = akelay_cli("cell", "guard_ring", "--around", nmos_stem, "--kind", "ptap")
+    assert run.returncode == 0, run.stderr
+    info = check_file_set(nmos_stem.with_name("pn_ring"), ["D1", "G1", "D2", "G2", "S", "B"])
+    assert info["unpinned"] == []

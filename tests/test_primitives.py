@@ -48,8 +48,28 @@ def test_mim_array_rejects(arguments, named):
 # GUARD RING
 def test_guard_ring_rejects_unbuilt_kind(small_cell_stem):
     inner = akelay.read(small_cell_stem)
-    with pytest.raises(CellError, match="ntap"):
-        guard_ring(inner, kind="ntap")
+    with pytest.raises(CellError, match="nwell"):
+        guard_ring(inner, kind="nwell")
+
+
+@pytest.mark.parametrize("arguments, named", [
+    ({}, "needs the net"),
+    ({"net": "SUB"}, "cannot tie SUB"),
+    ({"net": "VDD", "margin": 1.0}, "margin 1.0"),
+    ({"net": "VDD", "margin": 3.435}, "margin 3.435"),
+    ({"net": "VDD", "width": 0.995}, "width 0.995"),
+    ({"net": "VDD", "margin": True}, "margin True"),
+])
+def test_ntap_ring_rejects(small_cell_stem, arguments, named):
+    with pytest.raises(CellError, match=named):
+        guard_ring(akelay.read(small_cell_stem), kind="ntap", **arguments)
+
+
+def test_ntap_ring_keeps_the_substrate_port_loose(small_cell_stem):
+    ring = guard_ring(akelay.read(small_cell_stem), kind="ntap", net="VDD")
+    assert ring.ports == ["A", "SUB", "VDD"]
+    assert ring.unpinned == {"SUB"}
+    assert ring.name == "ring_innerblk_kindntap_margin3p44_netVDD_width1"
 
 
 @pytest.mark.parametrize("arguments, named", [({"margin": 0.2}, "margin 0.2"), ({"margin": 1.0001}, "1.0001")])
