@@ -228,21 +228,25 @@ def mos_row(name, ports, device, w, l, ng, slots, gates, drains):
         if route.via_array(cell, "Via1", ((gx0, sy0), (gx1, sy1))) < 1:
             raise CellError(f"{name}: no Via1 fits on the gate riser at {gx0:g} um")
 
-    # BODY TAP
-    # Dummies are tied to the body on Metal1 through a tap row under the straps, so that they
-    # need no net of their own and the nmos substrate is reached inside the cell.
+    # BODY TAPS
+    # A tap row below the source and drain straps and one above the gate straps tie the dummies
+    # on Metal1, so that they need no net of their own, and keep every device within the 20 um
+    # of LU.a and LU.b when the straps below are tall.
     tap_height = kit.NTAP_MIN_UM if device == "pmos" else kit.TAP_MIN_UM
     tap_top = kit.snap(lowest - ROW_TO_STRAP)
-    tap = ((row_x0, kit.snap(tap_top - tap_height)), (row_x1, tap_top))
+    upper_bottom = kit.snap(bottom - M2_SPACE + ROW_TO_STRAP)
+    taps = [((row_x0, kit.snap(tap_top - tap_height)), (row_x1, tap_top)),
+            ((row_x0, upper_bottom), (row_x1, kit.snap(upper_bottom + tap_height)))]
     tap_cell = pcell.load("ntap1" if device == "pmos" else "ptap1",
                           {"w": f"{kit.snap(row_x1 - row_x0):g}u", "l": f"{tap_height:g}u"})
-    cell.instance_layout(tap_cell, tap[0])
-    cell.rect(kit.ACTIV, tap)
-    cell.rect(kit.METAL1, tap)
+    for tap in taps:
+        cell.instance_layout(tap_cell, tap[0])
+        cell.rect(kit.ACTIV, tap)
+        cell.rect(kit.METAL1, tap)
     for index, placed_columns in dummies:
         (x0, _), _ = _widened(placed_columns[0], COLUMN)
         _, (x1, _) = _widened(placed_columns[-1], COLUMN)
-        cell.rect(kit.METAL1, ((min(x0, x1), tap_top), (max(x0, x1), pad_y1)))
+        cell.rect(kit.METAL1, ((min(x0, x1), tap_top), (max(x0, x1), upper_bottom)))
 
     # WELLS AND IMPLANTS over the whole row, so that the PCells' own boxes leave no notch
     placed_boxes = {}
@@ -256,10 +260,10 @@ def mos_row(name, ports, device, w, l, ng, slots, gates, drains):
     cell.rect(kit.THICKGATEOX, placed_boxes["tgo"])
     if device == "pmos":
         cell.rect(kit.PSD, placed_boxes["psd"])
-        (nx0, _), (nx1, ny1) = placed_boxes["nwell"]
+        (nx0, _), (nx1, _) = placed_boxes["nwell"]
         enclosure = kit.NWELL_TAP_ENCLOSURE
-        cell.rect(kit.NWELL, ((min(nx0, row_x0 - enclosure), kit.snap(tap[0][1] - enclosure)),
-                              (max(nx1, row_x1 + enclosure), ny1)))
+        cell.rect(kit.NWELL, ((min(nx0, row_x0 - enclosure), kit.snap(taps[0][0][1] - enclosure)),
+                              (max(nx1, row_x1 + enclosure), kit.snap(taps[1][1][1] + enclosure))))
 
     # PINS
     for net in gates:
@@ -268,12 +272,12 @@ def mos_row(name, ports, device, w, l, ng, slots, gates, drains):
     for net in drains:
         cell.pin(net, "Metal2", straps[net])
     if device == "pmos":
-        cell.pin("B", "Metal1", tap)
+        cell.pin("B", "Metal1", taps[0])
 
     cell.paths = items
     cell.currents = currents
     cell.straps = straps
-    cell.tap = tap
+    cell.taps = taps
     cell.devices = {"device": device, "model": model, "w": w, "l": l, "ng": ng, "pitch": pitch,
                     "slots": [None if slot is None else dict(slot) for slot in slots]}
     return cell.hold()
