@@ -79,7 +79,6 @@ TAP_MIN_UM = 0.78                 # ptap1_minLW and ntap1_minLW of the PCells
 # The ntap1 PCell draws nBuLay 0.24 um around its Activ, and the deck refuses an ntap1 narrower than 1 um
 NTAP_MIN_UM = 1.0                 # NBL.a
 NWELL_TAP_ENCLOSURE = 0.24        # NW.e
-NWELL_SPACE_OTHER_NET = 1.8       # NW.b1
 NBL_SPACE_OTHER_NET = 3.2         # NBL.c
 
 # RESISTANCE, typical values of the process specification (Sections 2.13 and 2.14)

@@ -7,7 +7,7 @@ from .. import kit, pcell, route
 from ..cell import Cell, CellError
 from ..checks import current as paths
 
-GAP = 0.26          # Activ to Activ between neighbours
+GAP = kit.snap(kit.ACTIV_SPACE + 0.05)  # Activ to Activ, so that widened columns of neighbours keep M1.e
 COLUMN = 0.29       # source and drain Metal1 below the row, wide enough for one Via1
 ROW_TO_STRAP = 0.3  # Metal1 of the PCell to the first strap below
 STRAP_ROW = kit.VIA_SIZE["Via1"] + 2 * max(kit.VIA_ENCLOSURE["Via1"])
