@@ -16,6 +16,8 @@ from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
 from .primitives.hbt_array import hbt_array
 from .primitives.mim_array import mim_array
+from .primitives.mirror import mirror
+from .primitives.mos_pair import mos_pair
 from .primitives.rppd_array import rppd_array
 from .route import StrapError
 
@@ -67,12 +69,31 @@ def parser():
                       help="DC current from PLUS to MINUS, mA (default: the kit's limit of the segments)")
     rppd.add_argument("--out", required=True)
 
+    # Values of the MOS cells are read as text and checked by the generator, so that every bad one
+    # gives a single line
+    pair = kinds.add_parser("mos_pair")
+    pair.add_argument("--device", default="nmos", help="nmos or pmos (sg13_hv)")
+    pair.add_argument("--w", default="2", help="width of one finger, um")
+    pair.add_argument("--l", default="0.5", help="gate length, um")
+    pair.add_argument("--fingers", default="2", help="fingers of each half")
+    pair.add_argument("--out", required=True)
+
+    matched = kinds.add_parser("mirror")
+    matched.add_argument("--device", default="nmos", help="nmos or pmos (sg13_hv)")
+    matched.add_argument("--w", default="2", help="width of one finger, um")
+    matched.add_argument("--l", default="1", help="gate length, um")
+    matched.add_argument("--units", default="1,1", help="units on each drain, the reference first (1,4)")
+    matched.add_argument("--fingers", default="1", help="fingers of each unit")
+    matched.add_argument("--out", required=True)
+
     ring = kinds.add_parser("guard_ring")
     ring.add_argument("--around", required=True, help="STEM of a cell written before")
-    ring.add_argument("--kind", default="ptap")
-    ring.add_argument("--width", type=grid_length, default=1.0)
-    ring.add_argument("--margin", type=grid_length, default=1.0)
-    ring.add_argument("--net", default=None)
+    ring.add_argument("--kind", default="ptap", help="ptap or ntap")
+    ring.add_argument("--width", type=grid_length, default=None, help="um (default 1)")
+    ring.add_argument("--margin", type=grid_length, default=None,
+                      help="um (default 1 for ptap, the least that NBL.c allows for ntap)")
+    ring.add_argument("--net", default=None, help="default for ptap: the inner cell's substrate port; "
+                                                  "needed for ntap")
     ring.add_argument("--out", default=None, help="default: STEM_ring")
 
     check = commands.add_parser("check", help="check a written file set")
@@ -96,6 +117,20 @@ def parser():
     series.add_argument("terminals", help="JSON of terminal resistances, ohm (check terminals --json)")
     series.add_argument("--out", required=True)
     return top
+
+
+def _number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise CellError(f"{what} {text!r} is not a number") from None
+
+
+def _whole(text, what):
+    try:
+        return int(text)
+    except ValueError:
+        raise CellError(f"{what} {text!r} is not a whole number") from None
 
 
 def _refuse_overloaded(cell):
@@ -148,6 +183,15 @@ def main(argv=None):
             _refuse_overloaded(made)
         elif args.primitive == "mim_array":
             made, out = mim_array(units=args.units, unit=args.unit, columns=args.columns), args.out
+        elif args.primitive == "mos_pair":
+            made = mos_pair(device=args.device, w=_number(args.w, "w"), l=_number(args.l, "l"),
+                            fingers=_whole(args.fingers, "fingers"))
+            out = args.out
+        elif args.primitive == "mirror":
+            units = tuple(_whole(text, "units entry") for text in args.units.split(","))
+            made = mirror(device=args.device, w=_number(args.w, "w"), l=_number(args.l, "l"), units=units,
+                          fingers=_whole(args.fingers, "fingers"))
+            out = args.out
         elif args.primitive == "rppd_array":
             made = rppd_array(w=args.w, l=args.l, segments=args.segments, mode=args.mode, dummies=args.dummies,
                               current_ma=args.current)
