@@ -28,6 +28,7 @@ $(STAMP): requirements.txt
 # Always regenerated, because sign-off plants its faults by patching akelay/ and calling make gds.
 gds: $(STAMP)
 	$(PYTHON) -m akelay block pa_core --out build/pa_core
+	$(PYTHON) -m akelay schematic bias_gen --out build/bias_gen.spice
 
 # CURRENT DENSITY of every drawn path; items that may fail stand in signoff/pending
 current: gds

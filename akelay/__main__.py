@@ -110,6 +110,10 @@ def parser():
     block.add_argument("block", choices=["pa_core"])
     block.add_argument("--out", required=True)
 
+    schematic = commands.add_parser("schematic", help="write the netlist of a block whose layout is not drawn yet")
+    schematic.add_argument("block", choices=["bias_gen"])
+    schematic.add_argument("--out", required=True, help="netlist file to write")
+
     netlist = commands.add_parser("netlist", help="rewrite an extracted netlist")
     edits = netlist.add_subparsers(dest="edit", required=True)
     series = edits.add_parser("series", help="copy pa_core with a resistor in series with every HBT terminal")
@@ -171,6 +175,13 @@ def main(argv=None):
         kit.kit_root(args.kit)
         if args.command == "check":
             return _check(args)
+        if args.command == "schematic":
+            from .blocks.bias_gen import bias_gen
+            text = bias_gen().spice(f"python -m akelay schematic {args.block}")
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(text)
+            print(args.out)
+            return 0
         if args.command == "block":
             from .blocks.pa_core import pa_core
             made, out = pa_core(), args.out

@@ -23,6 +23,9 @@ RESPONSES = ("vt", "vb1", "vb2")
 LOOP_CASES = ("vt", "vb1", "rc")    # steps that reach the replica loop
 LOOP_RESPONSES = ("vt", "vb1")
 SLOW_RESPONSES = ("vt", "vb2")
+# A response that moves less than this is left out of the worst figures, because its overshoot and time
+# constant then come from numerical noise; 0.1 mV on VT or VB1 moves Q1's current by about 0.4 %.
+MOVED_V = 1e-4
 
 
 class PostError(ValueError):
@@ -79,7 +82,7 @@ def dc_figures(folder):
 
 
 # BIAS_LOAD
-def load_figures(folder, full_ma=None):
+def load_figures(folder, full_ma=None, full_max_mv=None):
     path = folder / "load.txt"
     table = read_table(path, None, "A", ("vb2", "gate", "vdd33"))
     load, vb2 = table["scale"], table["vb2"]
@@ -96,6 +99,14 @@ def load_figures(folder, full_ma=None):
     if full_ma is not None:
         figures["vb2_shift_full_mv"] = span_mv(full_ma * 1e-3)
     figures["vb2_headroom_v"] = float(np.min(table["vdd33"] - table["gate"]))
+
+    # The goal on the whole range is held here, because signoff records no figure for a goal that no spec row names
+    if full_max_mv is not None:
+        if full_ma is None:
+            raise PostError("--full-max-mv needs --full-ma")
+        if figures["vb2_shift_full_mv"] > full_max_mv:
+            raise PostError(f"vb2_shift_full_mv is {figures['vb2_shift_full_mv']:.6g} mV, more than the goal's "
+                            f"{full_max_mv:g} mV")
     return figures
 
 
@@ -129,7 +140,7 @@ def start_figures(folder):
 
 # BIAS_STEP
 def step_figures(folder):
-    overshoot, tau = {}, {}
+    overshoot, tau, deviation = {}, {}, {}
     for case in STEP_CASES:
         path = folder / f"step_{case}.txt"
         table = read_table(path, "time", "s", ("stim",))
@@ -148,18 +159,42 @@ def step_figures(folder):
                     raise PostError(f"{path}: {error}") from None
                 overshoot[case, name] = 100 * step.overshoot
                 tau[case, name] = 1e9 * step.tau
+                deviation[case, name] = step.deviation
 
-    loop = [overshoot[key] for key in overshoot if key[0] in LOOP_CASES and key[1] in LOOP_RESPONSES]
+    moved = [key for key in overshoot if deviation[key] >= MOVED_V]
+    loop = [overshoot[key] for key in moved if key[0] in LOOP_CASES and key[1] in LOOP_RESPONSES]
+    slow = [tau[key] for key in moved if key[1] in SLOW_RESPONSES]
+    if not loop:
+        raise PostError(f"no response of cases {', '.join(LOOP_CASES)} moves by {1e3 * MOVED_V:g} mV or more")
+    if not slow:
+        raise PostError(f"no response {' or '.join(SLOW_RESPONSES)} moves by {1e3 * MOVED_V:g} mV or more")
+    for key in (("vb2", "vb2"), ("vb2_full", "vb2")):
+        if deviation[key] < MOVED_V:
+            raise PostError(f"step_{key[0]}.txt: vb2 moves by {1e3 * deviation[key]:.3g} mV, "
+                            f"less than {1e3 * MOVED_V:g} mV")
     figures = {
         "vb1_overshoot_pct": max(loop),
         "vb2_overshoot_pct": overshoot["vb2", "vb2"],
         "vb2_full_overshoot_pct": overshoot["vb2_full", "vb2"],
-        "tau_slow_ns": max(tau[key] for key in tau if key[1] in SLOW_RESPONSES),
+        "tau_slow_ns": max(slow),
     }
     for case, name in overshoot:
         figures[f"overshoot_{case}_{name}_pct"] = overshoot[case, name]
         figures[f"tau_{case}_{name}_ns"] = tau[case, name]
+        figures[f"deviation_{case}_{name}_mv"] = 1e3 * deviation[case, name]
     return figures
+
+
+def unmoved(figures):
+    """Lines that name the responses left out of the worst figures."""
+    lines = []
+    for case in STEP_CASES:
+        for name in RESPONSES:
+            value = figures.get(f"deviation_{case}_{name}_mv")
+            if value is not None and value < 1e3 * MOVED_V:
+                lines.append(f"note: {name} after the {case} step moves {value:.3g} mV, under {1e3 * MOVED_V:g} mV, "
+                             "and is left out of vb1_overshoot_pct and tau_slow_ns")
+    return lines
 
 
 # COMMAND LINE
@@ -181,6 +216,7 @@ def main(argv=None):
     commands.add_parser("dc")
     load = commands.add_parser("load")
     load.add_argument("--full-ma", type=positive, help="full-drive load current that VB2 sources (mA)")
+    load.add_argument("--full-max-mv", type=positive, help="goal on vb2_shift_full_mv; a larger shift fails the run")
     commands.add_parser("start")
     commands.add_parser("step")
     args = parser.parse_args(argv)
@@ -190,11 +226,13 @@ def main(argv=None):
         if args.bench == "dc":
             figures = dc_figures(folder)
         elif args.bench == "load":
-            figures = load_figures(folder, args.full_ma)
+            figures = load_figures(folder, args.full_ma, args.full_max_mv)
         elif args.bench == "start":
             figures = start_figures(folder)
         else:
             figures = step_figures(folder)
+            for line in unmoved(figures):
+                print(line, file=sys.stderr)
     except ValueError as error:
         print(f"bias_post: {error}", file=sys.stderr)
         return 1

@@ -83,9 +83,12 @@ Findings
      - C1 is taken out of the loop. The follower drives the replica base
        directly and RT returns to VT. The loop is compensated at the replica
        collector for 45 degrees or more.
-     - Not built yet. New binding row ``vb1_step`` (overshoot 20 % or less)
-       from ``bias_step`` at every corner (pending row
-       ``pa:spec:vb1_step``).
+     - Built on the schematic (``doc/bias_gen.md``). The follower drives the
+       replica's base, VT has its own buffer outside the loop, and 5.4 pF at
+       the collector sets the dominant pole. ``bias_step``
+       ``vb1_overshoot_pct`` is 10.8, 6.8 and 14.0 % at typ, ws and bs, and
+       10.7 and 12.9 % at the slow-cold and fast-hot crossings. The row stays
+       pending (``pa:spec:vb1_step``) until the layout exists.
    * - R5
      - blocker
      - An open-loop class-AB follower pair moves VB2 by 121 to 406 mV for a
@@ -96,10 +99,11 @@ Findings
      - An OTA closes the loop around a class-AB output. The nmos follower has
        its drain on VPA, the pull-down sinks 2 mA or more, idle current is
        0.5 mA or less, and every pmos sits in its own nwell.
-     - Not built yet. ``bias_load`` ``vb2_shift_mv`` at every corner and
-       crossing (pending row ``pa:spec:vb2_sink``), the new binding row
-       ``vb2_step`` (pending row ``pa:spec:vb2_step``), and VB2 printed by
-       ``pa_tran`` at full drive.
+     - Built on the schematic. ``bias_load`` ``vb2_shift_mv`` is 0.02 to
+       0.13 mV at the corners and crossings, ``vb2_step`` 0.3 to 3.8 %, and
+       the idle current about 0.24 mA. Both rows stay pending
+       (``pa:spec:vb2_sink``, ``pa:spec:vb2_step``) until the layout exists.
+       VB2 printed by ``pa_tran`` at full drive is not built yet.
    * - R6
      - major
      - Each ``pa_tran`` drive point starts from the quiescent point and runs
@@ -139,8 +143,10 @@ Findings
        by area behaves as 1:31 to 1:34, so 142 uA sets 4.4 mA in Q1 instead
        of 5.67 mA.
      - The mirror ratio and IREF are taken from simulation.
-     - Not built yet. ``bias_dc`` ``iq1_ma`` within 5 % of the design value at
-       27 C.
+     - Met on the schematic. The replica carries 388.6 uA for 5.657 mA in Q1
+       (1:14.56 against 1:16 by area) on the extracted core at typ and 27 C,
+       0.2 % below the design value (``bias_dc`` ``iq1_ma``,
+       ``doc/bias_gen.md``).
    * - R9
      - major
      - PAE counts VDD33. At +9.5 dBm the PA draws about 26 mW from VPA, so
@@ -148,8 +154,10 @@ Findings
        IREF branches and base currents already take 0.8 mA.
      - The rail budget is 2 mA or less at typ. Q2's base current comes from
        VPA.
-     - Not built yet. ``idd33_ma`` printed beside ``pae`` (the stretch row
-       ``idd33`` and the pending row ``pa:spec:pae``).
+     - ``idd33_ma`` is 0.896 mA at typ (stretch row ``idd33``), and
+       Q2's base current comes from VPA. ``doc/bias_gen.md`` puts it beside
+       the PAE budget. ``pae`` itself waits for ``pa_tran`` (pending row
+       ``pa:spec:pae``).
    * - R10
      - minor
      - Where no drive reaches +9.5 dBm, a post script that falls back to the
@@ -164,8 +172,10 @@ Findings
      - Loop stability is judged from transient steps. Where an AC loop gain
        is shown, it is compared once with a hand calculation below the
        thermal pole.
-     - Not built yet. ``bias_step`` (pending rows ``pa:spec:vb1_step`` and
-       ``pa:spec:vb2_step``).
+     - Loop stability is judged from ``bias_step`` at every corner, and no AC
+       loop gain is shown, so no hand comparison is needed. The rows stay
+       pending (``pa:spec:vb1_step``, ``pa:spec:vb2_step``) until the layout
+       exists.
    * - R12
      - major
      - CI would make about 260 ``pa_tran`` transients (9 runs and 8 samples
@@ -220,7 +230,11 @@ goes into the reason of the pending row that will carry it.
        largest initial deviation from that settled value, for both rows. The
        script is tested on a well-damped and on a ringing waveform.
      - ``pa:spec:vb1_step``, ``pa:spec:vb2_step``
-     - Not built yet.
+     - Built. ``benches/bias_post.py step`` measures it with
+       ``akelay/analysis/response.py``, tested on second-order responses at
+       zeta 0.3 and 0.7, a damped regulated node and a ringing one, and
+       against an ngspice RLC. A response that moves less than 0.1 mV is left
+       out of the worst figures.
    * - 3
      - The ``vb1_step`` load step on VT is applied outside the replica loop.
        A second follower, or an isolating resistor with C1, hides the
@@ -229,7 +243,7 @@ goes into the reason of the pending row that will carry it.
        the replica's collector, measures VB1 as well as VT, and reports the
        worst as ``vb1_overshoot_pct``.
      - ``pa:spec:vb1_step``
-     - Not built yet.
+     - Built. The worst figure comes from VT after the step at VB1.
    * - 4
      - ``bias_start`` only ramps VDD33 in 10 us. That ramp can start the
        bandgap through its gate capacitance even with a dead start-up branch,
@@ -238,7 +252,8 @@ goes into the reason of the pending row that will carry it.
        at every corner. The settled current furthest from 100 % is reported
        as ``iq_settled_pct``.
      - ``pa:spec:bias_start``
-     - Not built yet.
+     - Built. Every case settles within 0.01 % at every corner and at both
+       crossings (``doc/bias_gen.md``).
 
 Review of the first layout
 --------------------------
@@ -514,3 +529,76 @@ layout and the reuse tests, and get their rows when those land.
      - ``tests/test_current.py`` and ``tests/test_check_cli.py`` (RMS
        columns, a missing figure printed as such, a ring that keeps the
        table), and the reason of ``unbuilt:check:strap_current``.
+
+Bias generator on the schematic
+-------------------------------
+
+P4 comes from the review of the plan for the bias layout, the integration and
+the reuse tests. B1 to B4 were found while the bias generator was designed and
+run here, and figures name the signoff run of 2026-12-23 in
+``doc/bias_gen.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P4
+     - blocker
+     - Q2's base current at full drive is 9 to 15 mA, while the VB2 buffer
+       was benched from 2 mA sunk to 2 mA sourced. A 100 um follower passes
+       that and needs 3.33 V of gate at ws and full drive, above what an OTA
+       on 3.0 V gives.
+     - The nmos follower is 1280 um (l 0.45 um) with its drain on VPA, and
+       ``bias_load`` sweeps from 2 mA sunk to 15 mA sourced. The gate
+       headroom at 15 mA is 0.414 V at ws, and VB2 moves 0.23 mV over the
+       whole range. The locked row is unchanged.
+     - ``bias_load`` ``vb2_shift_full_mv`` and ``vb2_headroom_v`` at every
+       corner; the goal ``vb2_shift_full_mv`` of 50 mV, held by
+       ``bias_post.py load --full-max-mv 50`` because signoff finds no figure
+       for it (pending row ``pa:goals:bias_load.vb2_shift_full_mv``). At the
+       slow-cold crossing the headroom is 0.276 V, listed under
+       ``unbuilt:corners:crossings``.
+   * - B1
+     - major
+     - With self-heating on, the kit's HBT model reports a NaN in its
+       temperature limiting function, and the operating point (gmin and
+       source stepping) or the start-up transient then fails in an HBT of
+       the reference or the replica. Which corner fails moves with small
+       changes of the netlist or of a deck's control lines.
+     - Self-heating stays on. The final netlist finds its operating point at
+       every corner and sample, and ``bias_start`` runs with Gear at reltol
+       3e-5, which ran at the three corners and both crossings.
+     - The signoff run (every bias bench at every corner, 30 samples of
+       ``bias_dc``); a failed run voids its rows. Not covered: a change of
+       the netlist can bring the failure back.
+   * - B2
+     - major
+     - The kit gives every npn13G2v instance an area factor of sigma 10 %
+       (``qarea``). The replica is one instance and Q1 four, so Q1's current
+       has a sigma near 11 % whatever the circuit does, and
+       ``iq_mismatch`` reads 12.7 % against 3 %.
+     - None within the specification's four instances of Q1; the row is a
+       stretch row and is reported as out of reach.
+     - The stretch row ``iq_mismatch`` (30 samples at typ).
+   * - B3
+     - minor
+     - A response that barely moves (VB1 after the step at VT, 0.02 mV) gives
+       an overshoot of numerical noise, 34 %, which would set
+       ``vb1_overshoot_pct``.
+     - The post script leaves responses that move less than 0.1 mV (0.4 % of
+       Q1's current) out of the worst figures and names them on stderr.
+     - ``tests/test_bias_post.py`` (a ringing response at 0.099 and 0.101
+       mV, and a case where no loop response moves).
+   * - B4
+     - minor
+     - The VT buffer's Miller capacitor of 2.7 pF left VT ringing by 9 to
+       14 % after its own step, and the VB1 step went through it to VT at up
+       to 28 %.
+     - 5.4 pF. VT's own step now overshoots by 0.5 to 3.1 %, at the cost of
+       30.5 ns of settling time constant at ws against the 20 ns aim.
+     - ``bias_step`` at every corner.

@@ -137,6 +137,24 @@ def test_load_least_headroom_at_either_end(tmp_path, slope):
     assert figures(post(tmp_path, "load"))["vb2_headroom_v"] == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("goal, passes", [("60.001", True), ("59.999", False)])
+def test_load_goal_on_the_whole_range(tmp_path, goal, passes):
+    # 5 ohm over 12 mA gives 60 mV
+    load = np.linspace(-2e-3, 15e-3, 171)
+    write_load(tmp_path, load, 1.4 - 5 * load)
+    done = post(tmp_path, "load", "--full-ma", "10", "--full-max-mv", goal)
+    if passes:
+        assert figures(done)["vb2_shift_full_mv"] == pytest.approx(60.0, rel=1e-6)
+    else:
+        refused(done, "more than the goal")
+
+
+def test_load_goal_without_full_current_fails(tmp_path):
+    load = np.linspace(-2e-3, 15e-3, 171)
+    write_load(tmp_path, load, 1.4 - 5 * load)
+    refused(post(tmp_path, "load", "--full-max-mv", "50"), "needs --full-ma")
+
+
 def test_load_without_full_current_prints_no_full_shift(tmp_path):
     load = np.linspace(-2e-3, 2e-3, 41)
     write_load(tmp_path, load, 1.4 - 5 * load)
@@ -293,7 +311,8 @@ def test_step_figures_by_hand(tmp_path):
     assert values["overshoot_rc_vb1_pct"] == 0
     assert values["tau_rc_vb1_ns"] == pytest.approx(300.0, rel=1e-3)
     assert values["tau_vb2_full_vt_ns"] == pytest.approx(50.0, rel=1e-3)
-    assert len(values) == 4 + 2 * 8
+    assert len(values) == 4 + 3 * 8
+    assert values["deviation_vt_vt_mv"] == pytest.approx(50.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("worst_case", ["vt", "rc"])
@@ -312,6 +331,30 @@ def test_step_slowest_time_constant_first_or_last(tmp_path, slow):
     steps[slow[0]][slow[1]] = ("tau", 250e-9)
     write_steps(tmp_path, steps)
     assert figures(post(tmp_path, "step"))["tau_slow_ns"] == pytest.approx(250.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("size, counted", [(0.099e-3, False), (0.101e-3, True)])
+def test_step_response_under_the_movement_floor_is_left_out(tmp_path, size, counted):
+    # vb1 after the vt step rings at 40 % but moves by SIZE; the worst of the moved ones is 15 %
+    steps = {case: dict(responses) for case, responses in STEPS.items()}
+    write_steps(tmp_path, steps)
+    columns = {"time": TIME, "stim": stimulus(TIME, 300e-6), "vt": response("overshoot", 15.0, -0.05),
+               "vb1": 1.0 + second_order(TIME, zeta_for(40.0), 20e6, size)}
+    write(tmp_path / "step_vt.txt", columns)
+    done = post(tmp_path, "step")
+    values = figures(done)
+    assert values["overshoot_vt_vb1_pct"] == pytest.approx(40.0, rel=1e-2)
+    assert values["vb1_overshoot_pct"] == pytest.approx(40.0 if counted else 15.0, rel=1e-2)
+    assert ("vb1 after the vt step" in done.stderr) is not counted
+
+
+def test_step_where_no_loop_response_moves_fails(tmp_path):
+    steps = {case: dict(responses) for case, responses in STEPS.items()}
+    write_steps(tmp_path, steps)
+    for case in ("vt", "vb1", "rc"):
+        write(tmp_path / f"step_{case}.txt", {"time": TIME, "stim": stimulus(TIME, 300e-6),
+                                              "vb1": 1.0 + first_order(TIME, 50e-9, 0.05e-3)})
+    refused(post(tmp_path, "step"), "moves by")
 
 
 def test_step_response_that_drifts_fails(tmp_path):

@@ -2,15 +2,20 @@
 
 akelay draws layout primitives for the IHP SG13G2 process and assembles them into blocks. Each primitive is written as a file set of a GDS layout, a SPICE subcircuit and a pin list, all named after the output stem. Devices come from the kit's own SG13_dev PCells, which KLayout runs in batch mode, and akelay adds the straps, via stacks, plates and rings around them. Strap widths and via counts are sized from the current they must carry, against the DC current-density limits of the process specification (see `akelay/kit.py`). A current check reads every level of each terminal's path back from the drawn shapes, from the PCell's own contacts and Metal1 up to the strap.
 
-We have four primitives and one block so far:
+We have six primitives and two blocks so far:
 
 | name | what it draws | ports |
 | --- | --- | --- |
 | `hbt_array` | a row of npn13G2 or npn13G2v HBTs with emitter, collector and base straps, and extra Metal1 and Metal2 exits for the npn13G2v collector fingers | C, B, E, SUB (SUB has no pin, it is tied by the ring or block around the array) |
 | `mim_array` | a grid of square cap_cmim units, top plates joined on TopMetal1, bottom plates on one Metal5 sheet | PLUS, MINUS |
 | `rppd_array` | a row of rppd segments (b=0) wired in series or in parallel, with shorted dummy segments at both ends and Metal1 straps (Metal2 stacked on them where Metal1 alone would be wider than 2 um) | PLUS, MINUS, SUB (SUB has no pin, as in `hbt_array`) |
-| `guard_ring` | a closed ptap ring on Metal1 around a cell written before | the inner cell's ports, plus the ring's net |
+| `mos_pair` | an sg13_hv nmos or pmos pair in common centroid (ABBA, with a dummy in the middle for an odd finger count), dummies at both ends with every terminal on B | D1, G1, D2, G2, S, B (B is the substrate of nmos, with no pin, or the NWell of pmos, pinned on its tap) |
+| `mirror` | sg13_hv units on a common gate, source and body, one drain per entry of `--units`, the reference (D0) placed symmetric about the middle | G, D0 to Dn, S, B (B as for `mos_pair`); the block ties D0 to G for a diode reference |
+| `guard_ring` | a closed ptap ring, or an ntap ring with NWell under it, on Metal1 around a cell written before | the inner cell's ports, plus the ring's net |
 | `pa_core` (block) | the cascode PA core, Q1 and Q2 stacked in a ptap ring, with its input side (CIN, RT, C1), C2, CPA and the output damping (RD, and the RS-CS snubber) | RFIN, VT, VB2, RFOUT, VPA, GND |
+| `bias_gen` (block, schematic only) | the bias generator: bandgap and reference current, the npn13G2v replica of Q1 with the VT buffer, and the class-AB VB2 buffer (`doc/bias_gen.md`); `python -m akelay schematic bias_gen --out FILE` writes its netlist from the primitives' own subcircuits, and its layout is not drawn yet | VDD33, VPA, VT, VB2, GND |
+
+The nmos cells leave B without a pin, so they pass signoff's LVS only inside a ring. A ring tied to a port that the inner cell also pins makes two pieces of that net, which the block joins.
 
 ## Getting started
 
@@ -37,7 +42,7 @@ The following must already be on the machine:
 | target | action |
 | --- | --- |
 | `all` (default) | set-up, `current`, `extracted`, then `signoff run signoff/pa.toml` |
-| `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json` |
+| `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json`, and `python -m akelay schematic bias_gen --out build/bias_gen.spice`, which signoff compares with `views/bias_gen.spice` |
 | `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending` |
 | `terminals` | `gds`, then the series resistance of every HBT terminal out to its port, also written to `build/pa_core.terminals.json` |
 | `extracted` | `terminals`, then Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`) and `python -m akelay netlist series`, which adds a resistor in series with every HBT terminal and writes `build/pa_core.series.spice`, the netlist that the benches simulate |
@@ -75,9 +80,11 @@ The parameters are checked before anything is drawn:
 | `mim_array` | `--units` | 1 to 16 |
 | | `--unit` (um) | 5 to 30 |
 | `rppd_array` | `--w`, `--l` (um), `--segments`, `--mode`, `--dummies`, `--current` (mA) | w 0.5 to 4, l 0.5 or more, 1 to 16 segments, series or parallel, 1 to 4 dummies at each end, and a current that every segment can carry under the kit's rppd limits of 1.2 mA per um of width and 0.30 mA per head contact (the default is the largest such current) |
-| `guard_ring` | `--kind` | ptap (ntap rings are not built yet) |
-| | `--margin` (um) | 0.5 or more |
-| | `--width` (um) | 0.3 or more |
+| `mos_pair` | `--device`, `--w`, `--l` (um), `--fingers` | nmos or pmos, w 0.3 to 10 per finger, l 0.45 to 5, 2 to 8 fingers per half |
+| `mirror` | `--device`, `--w`, `--l` (um), `--units`, `--fingers` | as `mos_pair`; 1 to 4 drains, each a whole 1 to 8 times the first, 16 units at most; 1 to 8 fingers per unit |
+| `guard_ring` | `--kind` | ptap or ntap; an ntap ring needs `--net` |
+| | `--margin` (um) | 0.5 or more (ntap: 3.44 or more, NBL.c) |
+| | `--width` (um) | 0.3 or more (ntap: 1 or more, NBL.a) |
 
 Every length is on the 0.005 um drawing grid. `cell hbt_array` refuses a current that any level of the drawn path cannot carry, the PCell's own contacts and Metal1 included, and names the largest current each terminal can take. The library call `hbt_array()` refuses only where a level that akelay draws fails, so that a block such as `pa_core` can be drawn and its shortfall listed.
 
@@ -100,6 +107,8 @@ An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it
 
 `benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
 
+The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X --full-max-mv Y`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
+
 The rest run outside CI and write their figures to the notes in `doc/`, which name each run.
 
 | script | does |
@@ -111,4 +120,4 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`), and the parsing of the time-step study. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 162 to 221 s for 868 tests in `.ci/run` on a clean clone on an 8-core machine (2026-12-23).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 162 to 221 s for 868 tests in `.ci/run` on a clean clone on an 8-core machine (2026-12-23).
