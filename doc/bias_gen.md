@@ -28,7 +28,7 @@ Every pmos sits on its own source or on VDD33, and no subcircuit carries `m=`. `
 
 ## Results
 
-Signoff run of 2026-12-23 (`signoff run signoff/pa.toml` on the working tree of this change, extraction `build/pa_core.series.spice` from `make extracted`). The rows are measured on this schematic and are met there. They stay listed in `signoff/pending` only because the layout is missing.
+`.ci/run` on a clean clone of commit 09fee7b, 2026-12-23 (`signoff run signoff/pa.toml` inside `make test`, on the extraction `build/pa_core.series.spice` from `make extracted`). The same figures came from a run in the checkout before the last change of `bias_start`'s options. The rows are measured on this schematic and are met there. They stay listed in `signoff/pending` only because the layout is missing.
 
 | Figure | Limit | typ | ws | bs |
 | --- | --- | --- | --- | --- |
