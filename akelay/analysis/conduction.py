@@ -4,10 +4,12 @@ import numbers
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 SWEEP_DEGREES = tuple(range(20, 361, 10))  # Figure 16.2b
+PLOT_DEGREES = tuple(range(20, 361))
 SMALL_HALF_ANGLE = 1e-2  # rad; below it the closed forms lose digits to cancellation
 HARMONICS = (2, 3)
 
@@ -122,16 +124,63 @@ def efficiency(alpha_deg, swing=1.0):
     return check_swing(swing) * _x_minus_sin(2 * theta) / (4 * _sin_minus_x_cos(theta))
 
 
-def backoff_swing(backoff_db):
+class Backoff(NamedTuple):
+    drive: float           # drive amplitude against full drive
+    angle_deg: float       # conduction angle at that drive, 0 where the device no longer conducts
+    swing: float           # V1/VCC
+    efficiency: float
+
+
+def check_backoff(backoff_db):
     backoff_db = _real(backoff_db, "back-off")
     if backoff_db < 0:
-        raise ConductionError(f"back-off {backoff_db:g} dB is negative")
-    return 10 ** (-backoff_db / 20)
+        raise ConductionError(f"back-off {backoff_db:.9g} dB is negative")
+    return backoff_db
+
+
+def backoff_swing(backoff_db):
+    return 10 ** (-check_backoff(backoff_db) / 20)
+
+
+def _at_drive(cos_full, drive):
+    """DC and fundamental current, in units of gm times the full drive amplitude, and the conduction angle
+    at a drive amplitude scaled by drive, with the bias held where it gives cos(alpha/2) = cos_full at full
+    drive."""
+    edge = cos_full / drive
+    if edge <= -1:
+        return -cos_full, drive, 360.0
+    if edge >= 1:
+        return 0.0, 0.0, 0.0
+    angle = math.degrees(2 * math.acos(edge))
+    peak = drive - cos_full
+    return dc(angle, peak), fundamental(angle, peak), angle
+
+
+def backoff(alpha_deg, backoff_db):
+    """Efficiency backoff_db below full swing with the bias and the load held, so only the drive falls.
+    The angle then opens towards 360 degrees in class AB and closes in class C, and Eq. 16.7 is the result
+    for class A and class B."""
+    cos_full = math.cos(_half_angle(alpha_deg))
+    swing = backoff_swing(backoff_db)
+    _, full, _ = _at_drive(cos_full, 1.0)
+    if swing == 1:
+        return Backoff(1.0, check_angle(alpha_deg), 1.0, efficiency(alpha_deg))
+
+    # The fundamental rises with the drive, so bisection finds the drive that gives the swing.
+    low, high = max(cos_full, 0.0), 1.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if _at_drive(cos_full, middle)[1] < swing * full:
+            low = middle
+        else:
+            high = middle
+    drive = (low + high) / 2
+    idc, i1, angle = _at_drive(cos_full, drive)
+    return Backoff(drive, angle, swing, swing * i1 / (2 * idc))
 
 
 def backoff_efficiency(alpha_deg, backoff_db):
-    """Efficiency with the drive and so the swing scaled down by backoff_db from full swing (Eq. 16.7)."""
-    return efficiency(alpha_deg, backoff_swing(backoff_db))
+    return backoff(alpha_deg, backoff_db).efficiency
 
 
 def current_against_class_a_db(alpha_deg):
@@ -242,8 +291,8 @@ def parser():
     top.add_argument("--angle", type=_argument(check_angle, float), help="conduction angle, degrees")
     level = top.add_mutually_exclusive_group()
     level.add_argument("--swing", type=_argument(check_swing, float), default=1.0, help="V1/VCC, default 1")
-    level.add_argument("--backoff-db", type=_argument(backoff_swing, float), dest="backoff_swing",
-                       metavar="DB", help="back-off from full swing, dB")
+    level.add_argument("--backoff-db", type=_argument(check_backoff, float),
+                       metavar="DB", help="output back-off from full swing, dB, with the bias and load held")
     top.add_argument("--harmonic", type=_argument(check_order, int), action="append", default=[],
                      metavar="N", help="also print harmonic N in dBc; may be repeated")
     top.add_argument("--sweep", action="store_true",
@@ -256,27 +305,33 @@ def main(argv=None):
     args = top.parse_args(sys.argv[1:] if argv is None else argv)
     if args.sweep == (args.angle is not None):
         top.error("give either --angle or --sweep")
-    swing = args.backoff_swing if args.backoff_swing is not None else args.swing
 
     if args.sweep:
-        rows, lines = table(swing=swing)
+        if args.backoff_db is not None or args.harmonic:
+            top.error("--sweep takes --swing only")
+        _, lines = table(swing=args.swing)
         print("\n".join(lines))
         build = Path(os.environ.get("AKELAY_BUILD", "build"))
         try:
-            print(plot(rows, build / "conduction_angle.png"))
+            fine, _ = table(angles=PLOT_DEGREES, swing=args.swing)
+            print(plot(fine, build / "conduction_angle.png"))
         except OSError as error:
             print(f"{top.prog}: {error}", file=sys.stderr)
             return 2
         return 0
 
-    values = row(args.angle, swing)
-    values["swing"] = swing
+    values = row(args.angle, args.swing)
+    values["swing"] = args.swing
     for n in args.harmonic:
         values[f"h{n}_dbc"] = harmonic_dbc(args.angle, n)
+    if args.backoff_db is not None:
+        reduced = backoff(args.angle, args.backoff_db)
+        values.update(backoff_db=args.backoff_db, backoff_drive=reduced.drive,
+                      backoff_angle_deg=reduced.angle_deg, backoff_swing=reduced.swing,
+                      backoff_efficiency_pct=100 * reduced.efficiency)
     for name, value in values.items():
-        print(f"{name:16s} {value:.6g}")
+        print(f"{name:22s} {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
