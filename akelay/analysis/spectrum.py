@@ -1,4 +1,5 @@
 import math
+import numbers
 from typing import NamedTuple
 
 import numpy as np
@@ -94,18 +95,75 @@ def rms(time, values, start, stop):
     return float(math.sqrt(np.trapezoid(x * x, t) / (stop - start)))
 
 
-def harmonic(time, values, frequency, n, start, stop):
-    """Peak amplitude of harmonic n of the waveform over a window of whole periods."""
+def _order(n):
     if isinstance(n, bool) or int(n) != n or n < 1:
         raise SpectrumError(f"harmonic {n} is not a whole number of 1 or more")
+
+
+def phasor(time, values, frequency, n, start, stop):
+    """Complex peak amplitude of harmonic n over a window of whole periods, with its phase taken from start,
+    so the waveform holds Re(phasor * exp(j n w (t - start))) and 0.5 Re(V conj(I)) is the power of the
+    harmonic."""
+    _order(n)
     _periods(start, stop, frequency)
     t, x = window(time, values, start, stop)
     phase = 2 * math.pi * n * frequency * (t - start)
     cosine = np.trapezoid(x * np.cos(phase), t)
     sine = np.trapezoid(x * np.sin(phase), t)
-    return float(2 * math.hypot(cosine, sine) / (stop - start))
+    return complex(cosine, -sine) * 2 / (stop - start)
+
+
+def harmonic(time, values, frequency, n, start, stop):
+    """Peak amplitude of harmonic n of the waveform over a window of whole periods."""
+    return abs(phasor(time, values, frequency, n, start, stop))
 
 
 def spectrum(time, values, frequency, start, stop, harmonics=3):
     return Spectrum(mean(time, values, start, stop), rms(time, values, start, stop),
                     tuple(harmonic(time, values, frequency, n, start, stop) for n in range(1, harmonics + 1)))
+
+
+# CONDUCTION ANGLE
+def _fraction(fraction):
+    if isinstance(fraction, bool) or not isinstance(fraction, numbers.Real) or not 0 < fraction < 1:
+        raise SpectrumError(f"fraction {fraction!r} of the peak lies outside (0, 1)")
+    return float(fraction)
+
+
+def conduction_angle(time, values, frequency, start, stop, fraction):
+    """Degrees of each period in which the waveform exceeds fraction times its peak over the window, averaged
+    over the whole periods of the window.
+
+    Every crossing of the threshold is placed by linear interpolation between time points. The time above
+    the threshold is summed over the window and shared out over its periods, so a pulse across a period
+    boundary, or cut by the window ends, counts in full.
+
+    A waveform that stays above the threshold throughout reads 360. It is refused when it also varies by no
+    more than the threshold, because a current that never turns off cannot then be told from a constant
+    without any drive."""
+    fraction = _fraction(fraction)
+    _periods(start, stop, frequency)
+    t, x = window(time, values, start, stop)
+    peak = float(x.max())
+    if not peak > 0:
+        raise SpectrumError(f"the peak over the window is {peak:.6g}, not positive")
+    threshold = fraction * peak
+
+    if np.all(x > threshold):
+        if peak - x.min() <= threshold:
+            raise SpectrumError(f"the waveform stays within {peak - x.min():.6g} of its peak {peak:.6g}, "
+                                f"under the threshold {threshold:.6g}, so it holds no pulse")
+        return 360.0
+
+    # Time above the threshold in each segment
+    x = x - threshold
+    step = np.diff(t)
+    left, right = x[:-1], x[1:]
+    above = np.zeros_like(step)
+    both = (left > 0) & (right > 0)
+    above[both] = step[both]
+    falling = (left > 0) & (right <= 0)
+    above[falling] = step[falling] * left[falling] / (left[falling] - right[falling])
+    rising = (left <= 0) & (right > 0)
+    above[rising] = step[rising] * right[rising] / (right[rising] - left[rising])
+    return min(360 * float(above.sum()) / (stop - start), 360.0)

@@ -1,0 +1,4 @@
+#!/bin/sh
+echo "Transient analysis time = 0.5"
+echo "Transient timepoints = 210000"
+exit 0

@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "Error: unknown subckt: xq"
+exit 1
