@@ -602,3 +602,34 @@ run here, and figures name the signoff run of 2026-12-23 in
      - 5.4 pF. VT's own step now overshoots by 0.5 to 3.1 %, at the cost of
        30.5 ns of settling time constant at ws against the 20 ns aim.
      - ``bias_step`` at every corner.
+
+Conduction-angle study
+----------------------
+
+C1 was found here while the equations of Power Amplifiers, Section 16.2 were
+written as code and run against an ideal transconductor
+(``doc/conduction_angle.md``, run of 2026-12-23 on commit e5bd48c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - minor
+     - Figure 16.2b labels 20 log10(2 I1/Imax) as the output power against
+       class A at the same peak current (+0.61 dB at 240 degrees). At full
+       swing each class has its own load VCC/I1, so the power ratio is half
+       as many dB, +0.305 dB. A design that took the chapter's curve as
+       power would overstate class AB by 0.3 dB.
+     - ``current_against_class_a_db`` keeps the chapter's curve under the name
+       of what it is, and ``power_against_class_a_db`` gives the full-swing
+       power ratio.
+     - ``tests/test_conduction.py`` (the chapter's +0.61 and -2.14 dB, and
+       the full-swing ratio at half the dB); ``conduction_post.py --angle 240
+       360``, where the 240 degree run delivers +0.3046 dB against the 360
+       degree run at equal Imax.

@@ -105,7 +105,7 @@ An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it
 
 ## Benches and tools
 
-`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
+`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay.analysis.conduction --angle A [--swing S] [--backoff-db DB] [--harmonic N]` prints the DC current, the fundamental, the efficiency and the harmonics of a clipped cosine collector current (Power Amplifiers, Eq. 16.3 and 16.4), and `--sweep` prints Figure 16.2b and plots it into `build/conduction_angle.png`. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
 
 The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X --full-max-mv Y`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
 
@@ -114,10 +114,11 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 | script | does |
 | --- | --- |
 | `benches/pa_full_drive.sp` | RMS currents of RT, RS and RD at full drive, run by hand on the extracted core (`doc/pa_sp.md`) |
+| `benches/conduction.sp`, `benches/conduction_post.py` | the conduction-angle study (`doc/conduction_angle.md`): an ideal clipped transconductor into a tank at 2.44 GHz with the same peak current at every angle; `conduction_post.py --angle A ...` runs it once per angle under `build/conduction/`, measures the last 10 periods and prints the figures beside Eq. 16.3 and 16.4 at the measured angle and swing, and the output power against a 360 degree run; `--max-pp X` fails an efficiency more than X points from Eq. 16.4, and `--table FILE` reads one table written before |
 | `tools/hbt_time_step.py` | the npn13G2v time-step study (`doc/hbt_time_step.md`): one device at constant bias (`benches/npn_step_constant.sp`) and the core at each corner, drive and step (`benches/pa_time_step.sp`), with the time-step rule applied; one run folder per ngspice run under `build/hbt_time_step/` |
 
 `tools/pa_currents.py` and `tools/r12_timing.py` ran only the five-port core and were removed after commit 55a977b. Their figures stand in `doc/pa_currents.md` and `doc/r12_transient.md`.
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 238 s for 1082 tests in `.ci/run` on a clean clone on an 8-core machine (2026-12-23, commit 09fee7b), where the whole `.ci/run` took 578 s.
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 238 s for 1082 tests in `.ci/run` on a clean clone on an 8-core machine (2026-12-23, commit 09fee7b), where the whole `.ci/run` took 578 s.
