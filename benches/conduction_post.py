@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from akelay.analysis import conduction, spectrum  # noqa: E402
+from akelay.analysis import conduction, ngspice, spectrum  # noqa: E402
 
 DECK = ROOT / "benches" / "conduction.sp"
 TABLE = "conduction.txt"
@@ -33,12 +33,6 @@ POWER_BALANCE = 1e-4            # supply power against the device's and the load
 # shape, so an equation harmonic below this gets no difference.
 VANISHING_DBC = -60.0
 MAX_PP = 0.3
-FAILURES = (
-    re.compile(r"^\s*error\b.*$", re.I | re.M),
-    re.compile(r"^.*timestep too small.*$", re.I | re.M),
-    re.compile(r"^.*simulation\(s\) aborted.*$", re.I | re.M),
-    re.compile(r"^.*doAnalyses:.*$", re.M),
-)
 
 
 class PostError(ValueError):
@@ -190,12 +184,9 @@ def simulate(angle, build):
         raise PostError(f"{folder}: ngspice still runs after the {GUARD_S} s guard") from None
     log_path = folder / "ngspice.log"
     log_path.write_text(result.stdout)
-    for pattern in FAILURES:
-        match = pattern.search(result.stdout)
-        if match:
-            raise PostError(f"{log_path}: {match.group(0).strip()}")
-    if result.returncode != 0:
-        raise PostError(f"{log_path}: ngspice exit status {result.returncode}")
+    failure = ngspice.log_failure(result.returncode, result.stdout)
+    if failure:
+        raise PostError(f"{log_path}: {failure}")
 
     timepoints = log_number(result.stdout, "Transient timepoints", log_path)
     if timepoints > TIMEPOINT_LIMIT:

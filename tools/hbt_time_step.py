@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akelay.analysis import spectrum, timestep  # noqa: E402
+from akelay.analysis.ngspice import log_failure  # noqa: E402
 from akelay.analysis.spectrum import SpectrumError  # noqa: E402
 from akelay.analysis.timestep import TimeStepError  # noqa: E402
 from akelay.netlist import NetlistError, logical_lines  # noqa: E402
@@ -83,14 +84,6 @@ FIGURES = (
     ("vce_q1_v", "V", "min", False),
     ("vce_q2_v", "V", "min", False),
 )
-
-FAILURES = (
-    re.compile(r"^\s*error\b.*$", re.I | re.M),
-    re.compile(r"^.*timestep too small.*$", re.I | re.M),
-    re.compile(r"^.*simulation\(s\) aborted.*$", re.I | re.M),
-    re.compile(r"^.*doAnalyses:.*$", re.M),
-)
-
 
 class RunError(Exception):
     pass
@@ -317,17 +310,6 @@ def execute(run):
 
 
 # LOG AND TABLE
-def log_failure(returncode, log):
-    """The first line that marks a failed or aborted analysis, or None."""
-    for pattern in FAILURES:
-        match = pattern.search(log)
-        if match:
-            return match.group(0).strip()
-    if returncode != 0:
-        return f"ngspice exit status {returncode}"
-    return None
-
-
 def log_number(log, pattern, what):
     found = re.findall(pattern, log, flags=re.M)
     if len(found) != 1:

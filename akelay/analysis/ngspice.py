@@ -1,0 +1,19 @@
+import re
+
+FAILURES = (
+    re.compile(r"^\s*error\b.*$", re.I | re.M),
+    re.compile(r"^.*timestep too small.*$", re.I | re.M),
+    re.compile(r"^.*simulation\(s\) aborted.*$", re.I | re.M),
+    re.compile(r"^.*doAnalyses:.*$", re.M),
+)
+
+
+def log_failure(returncode, log):
+    """The first line of an ngspice log that marks a failed or aborted analysis, or None."""
+    for pattern in FAILURES:
+        match = pattern.search(log)
+        if match:
+            return match.group(0).strip()
+    if returncode != 0:
+        return f"ngspice exit status {returncode}"
+    return None
