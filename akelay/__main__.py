@@ -32,8 +32,15 @@ def grid_length(text):
     return value
 
 
+class Parser(argparse.ArgumentParser):
+    """A usage error is one line on stderr, as every other refusal of the command line is."""
+
+    def error(self, message):
+        self.exit(2, f"akelay: {self.prog}: {message}\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="python -m akelay")
+    top = Parser(prog="python -m akelay")
     top.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT")
     commands = top.add_subparsers(dest="command", required=True)
 

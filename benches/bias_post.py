@@ -82,7 +82,7 @@ def dc_figures(folder):
 
 
 # BIAS_LOAD
-def load_figures(folder, full_ma=None, full_max_mv=None):
+def load_figures(folder, full_ma=None):
     path = folder / "load.txt"
     table = read_table(path, None, "A", ("vb2", "gate", "vdd33"))
     load, vb2 = table["scale"], table["vb2"]
@@ -99,14 +99,6 @@ def load_figures(folder, full_ma=None, full_max_mv=None):
     if full_ma is not None:
         figures["vb2_shift_full_mv"] = span_mv(full_ma * 1e-3)
     figures["vb2_headroom_v"] = float(np.min(table["vdd33"] - table["gate"]))
-
-    # The goal on the whole range is held here, because signoff records no figure for a goal that no spec row names
-    if full_max_mv is not None:
-        if full_ma is None:
-            raise PostError("--full-max-mv needs --full-ma")
-        if figures["vb2_shift_full_mv"] > full_max_mv:
-            raise PostError(f"vb2_shift_full_mv is {figures['vb2_shift_full_mv']:.6g} mV, more than the goal's "
-                            f"{full_max_mv:g} mV")
     return figures
 
 
@@ -216,7 +208,6 @@ def main(argv=None):
     commands.add_parser("dc")
     load = commands.add_parser("load")
     load.add_argument("--full-ma", type=positive, help="full-drive load current that VB2 sources (mA)")
-    load.add_argument("--full-max-mv", type=positive, help="goal on vb2_shift_full_mv; a larger shift fails the run")
     commands.add_parser("start")
     commands.add_parser("step")
     args = parser.parse_args(argv)
@@ -226,7 +217,7 @@ def main(argv=None):
         if args.bench == "dc":
             figures = dc_figures(folder)
         elif args.bench == "load":
-            figures = load_figures(folder, args.full_ma, args.full_max_mv)
+            figures = load_figures(folder, args.full_ma)
         elif args.bench == "start":
             figures = start_figures(folder)
         else:

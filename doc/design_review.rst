@@ -146,7 +146,8 @@ Findings
      - Met on the schematic. The replica carries 388.6 uA for 5.657 mA in Q1
        (1:14.56 against 1:16 by area) on the extracted core at typ and 27 C,
        0.2 % below the design value (``bias_dc`` ``iq1_ma``,
-       ``doc/bias_gen.md``).
+       ``doc/bias_gen.md``), held within 5 % of 5.67 mA at typ by the spec
+       row of our own ``iq1_rest`` (B3 below).
    * - R9
      - major
      - PAE counts VDD33. At +9.5 dBm the PA draws about 26 mW from VPA, so
@@ -154,8 +155,9 @@ Findings
        IREF branches and base currents already take 0.8 mA.
      - The rail budget is 2 mA or less at typ. Q2's base current comes from
        VPA.
-     - ``idd33_ma`` is 0.896 mA at typ (stretch row ``idd33``), and
-       Q2's base current comes from VPA. ``doc/bias_gen.md`` puts it beside
+     - ``idd33_ma`` is 0.896 mA at typ and 0.981 mA at worst (bs), held to
+       2 mA at every corner by the spec row of our own ``idd33_budget`` (B3
+       below), and Q2's base current comes from VPA. ``doc/bias_gen.md`` puts it beside
        the PAE budget. ``pae`` itself waits for ``pa_tran`` (pending row
        ``pa:spec:pae``).
    * - R10
@@ -534,9 +536,9 @@ Bias generator on the schematic
 -------------------------------
 
 P4 comes from the review of the plan for the bias layout, the integration and
-the reuse tests. B1 to B4 were found while the bias generator was designed and
-run here, and figures name the signoff run of 2026-12-23 in
-``doc/bias_gen.md``.
+the reuse tests. G1 to G4 were found while the bias generator was designed and
+run here (numbered B1 to B4 until the review of the third landing took those
+ids), and figures name the signoff run of 2026-12-23 in ``doc/bias_gen.md``.
 
 .. list-table::
    :header-rows: 1
@@ -557,13 +559,12 @@ run here, and figures name the signoff run of 2026-12-23 in
        ``bias_load`` sweeps from 2 mA sunk to 15 mA sourced. The gate
        headroom at 15 mA is 0.414 V at ws, and VB2 moves 0.23 mV over the
        whole range. The locked row is unchanged.
-     - ``bias_load`` ``vb2_shift_full_mv`` and ``vb2_headroom_v`` at every
-       corner; the goal ``vb2_shift_full_mv`` of 50 mV, held by
-       ``bias_post.py load --full-max-mv 50`` because signoff finds no figure
-       for it (pending row ``pa:goals:bias_load.vb2_shift_full_mv``). At the
-       slow-cold crossing the headroom is 0.276 V, listed under
-       ``unbuilt:corners:crossings``.
-   * - B1
+     - ``bias_load`` at every corner, through the spec rows of our own
+       ``vb2_sink_full`` (``vb2_shift_full_mv``, 50 mV at most) and
+       ``vb2_headroom`` (``vb2_headroom_v``, 0.3 V at least) in
+       ``signoff/pa.toml`` (see B2 and B3 below). At the slow-cold crossing the
+       headroom is 0.276 V, listed under ``unbuilt:corners:crossings``.
+   * - G1
      - major
      - With self-heating on, the kit's HBT model reports a NaN in its
        temperature limiting function, and the operating point (gmin and
@@ -576,7 +577,7 @@ run here, and figures name the signoff run of 2026-12-23 in
      - The signoff run (every bias bench at every corner, 30 samples of
        ``bias_dc``); a failed run voids its rows. Not covered: a change of
        the netlist can bring the failure back.
-   * - B2
+   * - G2
      - major
      - The kit gives every npn13G2v instance an area factor of sigma 10 %
        (``qarea``). The replica is one instance and Q1 four, so Q1's current
@@ -585,7 +586,7 @@ run here, and figures name the signoff run of 2026-12-23 in
      - None within the specification's four instances of Q1; the row is a
        stretch row and is reported as out of reach.
      - The stretch row ``iq_mismatch`` (30 samples at typ).
-   * - B3
+   * - G3
      - minor
      - A response that barely moves (VB1 after the step at VT, 0.02 mV) gives
        an overshoot of numerical noise, 34 %, which would set
@@ -594,7 +595,7 @@ run here, and figures name the signoff run of 2026-12-23 in
        Q1's current) out of the worst figures and names them on stderr.
      - ``tests/test_bias_post.py`` (a ringing response at 0.099 and 0.101
        mV, and a case where no loop response moves).
-   * - B4
+   * - G4
      - minor
      - The VT buffer's Miller capacitor of 2.7 pF left VT ringing by 9 to
        14 % after its own step, and the VB1 step went through it to VT at up
@@ -633,3 +634,93 @@ written as code and run against an ideal transconductor
        the full-swing ratio at half the dB); ``conduction_post.py --angle 240
        360``, where the 240 degree run delivers +0.3046 dB against the 360
        degree run at equal Imax.
+
+Review of the third landing
+---------------------------
+
+The time-step study, the bias generator on the schematic and the
+conduction-angle study were read, their tables recomputed and a trial signoff
+run made with a spec row of our own. The findings are numbered as in that
+review. The repair ran the cases below on 2026-12-23 in the checkout, on the
+layout and extraction of ``make`` at commit 55b7efa with the change applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - major
+     - With the shares of Q1's eight ``base_path`` items doubled in
+       ``build/pa_core.pins.json`` (Q1's base fingers at 2.317 mA against
+       1.360 mA), ``python -m akelay check current`` exited 0 with the line of
+       the clean run. Q2's base items are filed under
+       ``unbuilt:check:strap_current``, and the check looked that filing up
+       by group, which Q1's base items share.
+     - A filed item now opens its group only when every failing level of the
+       group is filed under a row on the list. A group that fails names its
+       worst unfiled level. The same case now exits 1 with
+       ``pa_core:em:base_path`` failed on Q1 device 4's base fingers.
+     - ``tests/test_check_cli.py``: the doubled shares on a freshly built
+       ``pa_core``, the clean core still OPEN through the filing, and a
+       hand-drawn cell whose two straps share a group, with the filed and
+       the unfiled strap each just past its 2 mA in both orders and an empty
+       pending list.
+   * - B2
+     - major
+     - The goal on ``bias_load.vb2_shift_full_mv`` found no figure, because
+       a bench's figure enters a run only through a spec row, and a 'tool:'
+       row blamed signoff for it. A spec row of our own on the same figure is
+       held (0.231 mV at ws on the schematic).
+     - The spec row ``vb2_sink_full`` (50 mV at most, every corner) in
+       ``signoff/pa.toml`` replaces the goal. The 'tool:' row and the post
+       script's ``--full-max-mv`` are gone.
+     - The signoff run, item ``vb2_sink_full/schematic``. The row itself
+       waits for the layout of ``bias_gen``, and its pending row starts with
+       'tool:' because signoff's lock check refuses any other pending row
+       for a spec row that is not on the locked list.
+   * - B3
+     - major
+     - Every bias row is relative, so an RREF drawn 10 % long passes all of
+       them. ``signoff sim signoff/pa.toml bias_dc --corner typ`` on a copy
+       of the project with RREF's segments at 22.43 um instead of 20.39 um
+       gave Q1's rest current 5.176 mA against 5.657 mA (-8.5 %) and VB2
+       1.3376 V against 1.4002 V.
+     - Spec rows of our own in ``signoff/pa.toml``: ``iq1_rest`` (5.3865 to
+       5.9535 mA, 5.67 mA within 5 %, at typ only), ``idd33_budget`` (2 mA at
+       most) and ``vb2_headroom`` (0.3 V at least), both at every corner.
+     - The signoff run, items ``iq1_rest/schematic`` (5.657 mA),
+       ``idd33_budget/schematic`` (0.981 mA at bs) and
+       ``vb2_headroom/schematic`` (0.414 V at ws), all met. The copy with the
+       long RREF misses ``iq1_rest`` (5.176 mA). Its pending rows are as in
+       B2.
+   * - B4
+     - minor
+     - The refusal test of ``python -m akelay schematic`` looked for
+       ``x.spice`` in its own folder while the command was given the
+       repository root, and it accepted any stderr of one line or more, a
+       traceback or argparse's two-line usage message included.
+     - The test writes into its own folder and holds stderr to exactly one
+       line that starts with ``akelay:`` and names the bad word. Usage errors
+       of the command line are now one such line, like every other refusal.
+     - ``tests/test_bias_gen.py`` (an unknown block, a missing ``--out`` and
+       the kit ``nokit``).
+   * - B5
+     - major
+     - The time-step study held least vCE to a minimum, while the rows
+       ``vce_q1`` and ``vcb_q2`` hold Q1's peak vCE and Q2's peak vCB to a
+       maximum, which the study never measured.
+     - Both peaks are figures of ``tools/hbt_time_step.py``, held as maxima
+       under the rule. At full drive the held peaks are 1.040, 1.090 and
+       1.030 V for Q1 and 3.347, 3.738 and 3.273 V for Q2 at typ, ws and bs
+       (ideal bias, 2.44 GHz, run of 22:37 UTC). Q1's peak at ws and full
+       drive rises with a finer step, so its held figure lies 0.015 V below
+       the limit that T/400 and T/800 give, 0.39 V inside its row.
+     - ``tests/test_hbt_time_step.py`` (the peaks on hand-made tables with
+       the greater peak on each device in turn, a missing node, and the rule
+       with either step higher) and the rule tables of
+       ``doc/hbt_time_step.md``. The rows themselves wait for ``pa_tran``.

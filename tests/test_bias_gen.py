@@ -78,8 +78,16 @@ def test_unit_sources_on_pg(devices):
     assert {(parameter(line, "w"), parameter(line, "l")) for line in units} == {(10e-6, 2e-6)}
 
 
-@pytest.mark.parametrize("words", [["schematic", "nokit_block", "--out", "x.spice"], ["schematic", "bias_gen"]])
-def test_schematic_command_refuses_bad_input(tmp_path, words):
+@pytest.mark.parametrize("words, named", [
+    (["schematic", "nokit_block", "--out", "{out}"], "nokit_block"),
+    (["schematic", "bias_gen"], "--out"),
+    (["--kit", "nokit", "schematic", "bias_gen", "--out", "{out}"], "nokit"),
+])
+def test_schematic_command_refuses_bad_input(tmp_path, words, named):
+    out = tmp_path / "x.spice"
+    words = [word.format(out=out) for word in words]
     done = subprocess.run([sys.executable, "-m", "akelay", *words], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 2
-    assert len(done.stderr.strip().splitlines()) >= 1 and not (tmp_path / "x.spice").exists()
+    assert done.returncode == 2, done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("akelay: ") and named in lines[0], done.stderr
+    assert list(tmp_path.iterdir()) == [], "the refused command left a file behind"

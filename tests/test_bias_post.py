@@ -137,24 +137,6 @@ def test_load_least_headroom_at_either_end(tmp_path, slope):
     assert figures(post(tmp_path, "load"))["vb2_headroom_v"] == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("goal, passes", [("60.001", True), ("59.999", False)])
-def test_load_goal_on_the_whole_range(tmp_path, goal, passes):
-    # 5 ohm over 12 mA gives 60 mV
-    load = np.linspace(-2e-3, 15e-3, 171)
-    write_load(tmp_path, load, 1.4 - 5 * load)
-    done = post(tmp_path, "load", "--full-ma", "10", "--full-max-mv", goal)
-    if passes:
-        assert figures(done)["vb2_shift_full_mv"] == pytest.approx(60.0, rel=1e-6)
-    else:
-        refused(done, "more than the goal")
-
-
-def test_load_goal_without_full_current_fails(tmp_path):
-    load = np.linspace(-2e-3, 15e-3, 171)
-    write_load(tmp_path, load, 1.4 - 5 * load)
-    refused(post(tmp_path, "load", "--full-max-mv", "50"), "needs --full-ma")
-
-
 def test_load_without_full_current_prints_no_full_shift(tmp_path):
     load = np.linspace(-2e-3, 2e-3, 41)
     write_load(tmp_path, load, 1.4 - 5 * load)

@@ -270,6 +270,68 @@ def test_wildcard_row_over_a_failing_item_opens_it(resistor, tmp_path, pending, 
     assert run.stdout.splitlines()[-1] == "current OPEN r: 3 of 4 items hold; open: r:em:contacts"
 
 
+# ITEMS FILED UNDER A WIDER ROW
+# Each Metal2 strap of filed_group.json is 1 um wide and holds 2 mA; only A's strap names a row.
+@pytest.fixture(scope="module")
+def filed(tmp_path_factory):
+    info = json.loads((CASES / "filed_group.json").read_text())
+    cell = Cell(info["cell"], info["ports"])
+    for layer, box in info["shapes"]:
+        cell.rect(kit.METAL_LAYER[layer], box)
+    for name, metal, box in info["pins"]:
+        cell.pin(name, metal, box)
+    cell.paths, cell.currents = info["current_paths"]["items"], info["current_paths"]["currents"]
+    stem = tmp_path_factory.mktemp("cells") / info["cell"]
+    cell.write(stem)
+    return stem
+
+
+@pytest.mark.parametrize("a_ma, b_ma, pending, code, status, label", [
+    (2.1, 1.9, "filed", 0, "OPEN (pending list, unbuilt:check:strap_current)", "A strap"),
+    (1.9, 2.1, "filed", 1, "FAIL", "B strap"),
+    (2.4, 2.1, "filed", 1, "FAIL", "B strap"),
+    (2.1, 2.4, "filed", 1, "FAIL", "B strap"),
+    (2.1, 1.9, "empty", 1, "FAIL", "A strap"),
+    (1.9, 1.9, "filed", 0, "pass", "A strap"),
+])
+def test_filed_items_open_their_group_only_when_every_failing_level_is_filed(filed, tmp_path, a_ma, b_ma,
+                                                                             pending, code, status, label):
+    copy = edited(filed, tmp_path, [("current_paths.currents.A", a_ma, ""), ("current_paths.currents.B", b_ma, "")])
+    run = akelay_cli("check", "current", copy, "--pending", PENDING / pending)
+    assert run.returncode == code, run.stdout + run.stderr
+    line = status_of(run.stdout, "filed:em:shared")
+    assert line.endswith(status) and f" {label}, " in line, line
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    stem = tmp_path_factory.mktemp("core") / "pa_core"
+    built = akelay_cli("block", "pa_core", "--out", stem)
+    assert built.returncode == 0, built.stderr
+    return stem
+
+
+def test_core_base_path_opens_on_q2_filed_items(core):
+    run = akelay_cli("check", "current", core, "--pending", ROOT / "signoff" / "pending")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert status_of(run.stdout, "pa_core:em:base_path").endswith("OPEN (pending list, unbuilt:check:strap_current)")
+
+
+def test_doubled_q1_base_shares_fail_the_core(core, tmp_path):
+    # Q1's base fingers then carry about 2.3 mA against 1.36 mA, and Q2's filed items share their group
+    info = json.loads(core.with_suffix(".pins.json").read_text())
+    doubled = [("current_paths.items.%d.share" % index, 2 * entry["share"], "")
+               for index, entry in enumerate(info["current_paths"]["items"])
+               if entry["terminal"] == "Q1/B" and entry["group"] == "base_path"]
+    assert len(doubled) == 8
+    copy = edited(core, tmp_path, doubled)
+    run = akelay_cli("check", "current", copy, "--pending", ROOT / "signoff" / "pending")
+    assert run.returncode == 1, run.stdout + run.stderr
+    line = status_of(run.stdout, "pa_core:em:base_path")
+    assert line.endswith("FAIL") and line.startswith("pa_core:em:base_path               Q1 device")
+    assert "failed: pa_core:em:base_path" in run.stdout.splitlines()[-1]
+
+
 # REFUSED ARRAYS
 def test_array_whose_own_metal_cannot_carry_the_current(tmp_path):
     run = check_refused(tmp_path, ["cell", "hbt_array", "--device", "npn13G2v", "--nx", "1", "--count", "1",

@@ -91,6 +91,46 @@ def test_backoff_opens_class_ab_and_closes_class_c():
     assert conduction.backoff(180, 9.6).angle_deg == pytest.approx(180, abs=1e-9)
 
 
+# THE NOTE'S FULL-SWING TABLE, EVERY CELL TO ITS PRINTED DIGITS
+def note_rows():
+    text = (ROOT / "doc" / "conduction_angle.md").read_text().splitlines()
+    start = next(index for index, line in enumerate(text) if line.startswith("| alpha (deg) | IDC/Imax"))
+    rows = []
+    for line in text[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    return rows
+
+
+def held_to_digits(cell, value):
+    if cell == "vanishes":
+        return value < -200
+    digits = len(cell.split(".")[1]) if "." in cell else 0
+    return round(value, digits) == float(cell)
+
+
+def test_note_table_holds_every_cell():
+    rows = note_rows()
+    assert [row[0] for row in rows] == ["120", "180", "240", "300", "360"]
+    for row in rows:
+        alpha = float(row[0])
+        figures = [conduction.dc(alpha), conduction.fundamental(alpha), 100 * conduction.efficiency(alpha),
+                   conduction.current_against_class_a_db(alpha), conduction.power_against_class_a_db(alpha),
+                   conduction.harmonic_dbc(alpha, 2), conduction.harmonic_dbc(alpha, 3)]
+        assert len(row) == 1 + len(figures)
+        for cell, value in zip(row[1:], figures):
+            assert held_to_digits(cell, value), f"{row[0]} degrees: the note prints {cell}, the code gives {value!r}"
+
+
+@pytest.mark.parametrize("cell, value, holds", [
+    ("0.47204", 0.472043, True), ("0.47200", 0.472043, False), ("+0.348", 0.3484, True), ("+0.346", 0.3484, False),
+    ("-31.27", -31.2712, True), ("-31.27", -31.2612, False), ("vanishes", -331.7, True), ("vanishes", -31.3, False),
+])
+def test_cell_held_to_its_digits(cell, value, holds):
+    assert held_to_digits(cell, value) is holds
+
+
 # FULL-SWING POWER AGAINST CLASS A
 def test_power_at_full_swing_is_half_the_db_of_the_current():
     # at 240 degrees, I1/Imax = (4.18879 + 0.86603) / (2 pi x 1.5) = 0.53633, so 10 log10(1.07267) = 0.305 dB

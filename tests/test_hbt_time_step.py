@@ -153,6 +153,9 @@ def test_core_figures_by_hand(schematic):
     # vBC of Q1 is 0.18 + 0.5 cos, of Q2 -0.6 + 1.7 cos
     assert figures["vbc_q1_v"] == pytest.approx(0.68, abs=1e-8)
     assert figures["vbc_q2_v"] == pytest.approx(1.1, abs=1e-8)
+    # vCE of Q1 peaks at 1.0 V, vCB of Q2 at 3.7 - 1.4 V
+    assert figures["vce_q1_peak_v"] == pytest.approx(1.0, abs=1e-8)
+    assert figures["vcb_q2_peak_v"] == pytest.approx(2.3, abs=1e-8)
     assert figures["tran_cpu_s"] == pytest.approx(20.3365)
     assert figures["timepoints"] == 16163
 
@@ -180,10 +183,74 @@ def test_core_figures_refuse_a_missing_node():
         study.core_figures(read("core.log"), CASES / "core_table.txt", found, study.CORNERS["typ"], "rated")
 
 
+# BREAKDOWN PEAKS
+# Two devices per transistor, from make_series_table.py. Q1.0 and Q1.1 peak at 1.4 and 1.3 V in vCE,
+# Q2.0 and Q2.1 at 2.24 and 2.37 V in vCB, and the swapped table exchanges the devices.
+@pytest.fixture
+def series():
+    return study.devices(read("series.spice"))
+
+
+@pytest.mark.parametrize("table, q1, q2", [("series_table.txt", "Q1.0", "Q2.1"),
+                                           ("series_table_swapped.txt", "Q1.1", "Q2.0")])
+def test_peaks_take_the_greatest_device(series, table, q1, q2):
+    figures = study.core_figures(read("core.log"), CASES / table, series, study.CORNERS["typ"], "full")
+    assert figures["vce_q1_peak_v"] == pytest.approx(1.4, abs=1e-8)
+    assert figures["vce_q1_peak_at"] == q1
+    assert figures["vcb_q2_peak_v"] == pytest.approx(2.37, abs=1e-8)
+    assert figures["vcb_q2_peak_at"] == q2
+    # the least vCE of Q1 is on the other device
+    assert figures["vce_q1_v"] == pytest.approx(0.1, abs=1e-8)
+    assert figures["vce_q1_at"] != q1
+
+
+def test_peak_without_a_node_refused(series):
+    with pytest.raises(study.RunError, match="q2_1_b"):
+        study.core_figures(read("core.log"), CASES / "series_table_no_q2_base.txt", series,
+                           study.CORNERS["typ"], "full")
+
+
 def test_senses_of_the_figures():
     senses = {key: sense for key, _, sense, _ in study.FIGURES}
     assert senses["pout_dbm"] == senses["pae_pct"] == "min"
     assert senses["h2_dbc"] == senses["h3_dbc"] == "max"
+    assert senses["vce_q1_peak_v"] == senses["vcb_q2_peak_v"] == "max"
+
+
+# RULE TABLE
+def rule_run(steps, values):
+    figures = {key: 1.0 for key, _, _, _ in study.FIGURES}
+    figures.update(values)
+    case = {"kind": "core", "tag": "x", "card": "kit", "corner": "typ", "drive": "full", "steps": steps}
+    return study.Run(f"t{steps}", "pa_time_step.sp", "", "kit", "pa_time_step.txt", case=case,
+                     figures=figures)
+
+
+def rule_row(output, key):
+    rows = [line for line in output.splitlines() if line.startswith(f"| {key} ")]
+    assert len(rows) == 1, output
+    return [cell.strip() for cell in rows[0].strip("|").split("|")]
+
+
+@pytest.mark.parametrize("key, coarse, fine, estimate, correction, held", [
+    ("vce_q1_peak_v", 1.2, 1.3, "1.1000", "0.1000", "1.2000"),
+    ("vce_q1_peak_v", 1.3, 1.2, "1.4000", "0.1000", "1.5000"),
+    ("vcb_q2_peak_v", 2.4, 2.6, "2.2000", "0.2000", "2.4000"),
+    ("vcb_q2_peak_v", 2.6, 2.4, "2.8000", "0.2000", "3.0000")])
+def test_peaks_held_as_a_maximum(capsys, key, coarse, fine, estimate, correction, held):
+    study.rule_tables([rule_run(200, {key: coarse}), rule_run(400, {key: fine})])
+    row = rule_row(capsys.readouterr().out, key)
+    assert row[1:7] == ["max", f"{coarse:.4f}", f"{fine:.4f}", estimate, correction, held]
+
+
+# Held 1.5 V against the T/400, T/800 limit 2.4 - f(T/800), once just below it and once just above
+@pytest.mark.parametrize("finest, safe", [(0.9001, "yes"), (0.8999, "no")])
+def test_peak_safe_side(capsys, finest, safe):
+    key = "vce_q1_peak_v"
+    study.rule_tables([rule_run(200, {key: 1.3}), rule_run(400, {key: 1.2}), rule_run(800, {key: finest})])
+    row = rule_row(capsys.readouterr().out, key)
+    assert row[6] == "1.5000"
+    assert row[-2] == safe
 
 
 # COMMAND LINE

@@ -83,6 +83,8 @@ FIGURES = (
     ("ib2_ma", "mA", "max", False),
     ("vce_q1_v", "V", "min", False),
     ("vce_q2_v", "V", "min", False),
+    ("vce_q1_peak_v", "V", "max", False),
+    ("vcb_q2_peak_v", "V", "max", False),
 )
 
 class RunError(Exception):
@@ -376,6 +378,7 @@ def core_figures(log, table_path, found, corner, drive):
         _, values = spectrum.window(time_points, column(columns, f"v({name})", table_path), start, stop)
         return values
 
+    # Saturation depth
     for transistor in ("Q1", "Q2"):
         least, greatest = [], []
         for device in found:
@@ -386,6 +389,17 @@ def core_figures(log, table_path, found, corner, drive):
             greatest.append((float((node(device.base) - collector).max()), device.name))
         figures[f"vce_{transistor.lower()}_v"], figures[f"vce_{transistor.lower()}_at"] = min(least)
         figures[f"vbc_{transistor.lower()}_v"], figures[f"vbc_{transistor.lower()}_at"] = max(greatest)
+
+    # Breakdown peaks
+    peaks = {"vce_q1_peak": [], "vcb_q2_peak": []}
+    for device in found:
+        collector = node(device.collector)
+        if device.transistor == "Q1":
+            peaks["vce_q1_peak"].append((float((collector - node(device.emitter)).max()), device.name))
+        else:
+            peaks["vcb_q2_peak"].append((float((collector - node(device.base)).max()), device.name))
+    for key, values in peaks.items():
+        figures[f"{key}_v"], figures[f"{key}_at"] = max(values)
 
     figures["tran_cpu_s"] = log_number(log, r"^Transient analysis time = (\S+)\s*$", "rusage trantime")
     figures["timepoints"] = log_number(log, r"^Transient timepoints = (\S+)\s*$", "rusage tranpoints")
@@ -482,7 +496,7 @@ def core_tables(runs):
     print("\nFIGURES AT EACH STEP (last 10 of 80 periods)")
     header = ["netlist", "card", "corner", "drive", "step", "Pout (dBm)", "Pout (mW)", "PAE (%)", "H2 (dBc)",
               "H3 (dBc)", "VPA (mA)", "Q2 base (mA)", "least vCE Q1 (V)", "least vCE Q2 (V)",
-              "greatest vBC Q1 (V)", "greatest vBC Q2 (V)"]
+              "greatest vBC Q1 (V)", "greatest vBC Q2 (V)", "greatest vCE Q1 (V)", "greatest vCB Q2 (V)"]
     rows = []
     for run in runs:
         case = run.case
@@ -496,7 +510,9 @@ def core_tables(runs):
                            f"{figures['ib2_ma']:.3f}",
                            f"{figures['vce_q1_v']:.3f} ({figures['vce_q1_at']})",
                            f"{figures['vce_q2_v']:.3f} ({figures['vce_q2_at']})",
-                           f"{figures['vbc_q1_v']:.3f}", f"{figures['vbc_q2_v']:.3f}"])
+                           f"{figures['vbc_q1_v']:.3f}", f"{figures['vbc_q2_v']:.3f}",
+                           f"{figures['vce_q1_peak_v']:.3f} ({figures['vce_q1_peak_at']})",
+                           f"{figures['vcb_q2_peak_v']:.3f} ({figures['vcb_q2_peak_at']})"])
     print(markdown(header, rows))
 
     print("\nTIME OF EACH RUN")

@@ -253,7 +253,7 @@ def _result(entry, level, unit, capacity, ohm=None, where=None, group=None, sour
     return {"label": entry["label"] + (f", {where}" if where else ""), "level": level,
             "terminal": entry["terminal"], "group": group or entry["group"], "device": entry.get("device"),
             "source": source or entry["source"], "unit": unit, "capacity_ma": capacity, "ohm": ohm,
-            "rms": entry.get("rms")}
+            "rms": entry.get("rms"), "listed_as": entry.get("listed_as")}
 
 
 def _vias(shapes, entry):

@@ -130,14 +130,17 @@ def check(stem, pending, levels=False):
             text = f"; full drive needs {need / count:.3f} mA" if need is not None else ""
             lines.append(f"  {terminal:8s} {group:18s} {value / count:8.3f} mA ({result['level']}){text}")
 
-    # a block may file a group under a wider row of the pending list, which it names in the item
-    covers = {}
-    for entry in data["items"]:
-        if entry.get("listed_as"):
-            covers[entry["group"]] = entry["listed_as"]
     groups = sorted({result["group"] for result in results})
     failing = {group for group in groups
                if not all(result["holds"] for result in results if result["group"] == group)}
+
+    # A block may file some items under a wider row of the pending list, which each of them names. Items of other
+    # terminals share their group, so the group opens that way only when every failing level in it is filed.
+    filed = {}
+    for group in failing:
+        named = {result["listed_as"] for result in results if result["group"] == group and not result["holds"]}
+        if None not in named and named <= set(keys):
+            filed[group] = ", ".join(sorted(named))
     covered = {key: [group for group in groups if matches(pattern, group)] for key, pattern in rows.items()}
     idle = {key for key, under in covered.items() if not set(under) & failing}
 
@@ -158,12 +161,16 @@ def check(stem, pending, levels=False):
         elif listed:
             status = f"OPEN (pending list, {wider})" if wider else "OPEN (pending list)"
             opened.append(key)
-        elif covers.get(group) in keys:
-            status = f"OPEN (pending list, {covers[group]})"
+        elif group in filed:
+            status = f"OPEN (pending list, {filed[group]})"
             opened.append(key)
         else:
             status = "FAIL"
             failed.append(key)
+            # name the level that fails the group, not a filed one that may load it more
+            unfiled = [result for result in members if not result["holds"] and result["listed_as"] is None]
+            worst = max(unfiled or members,
+                        key=lambda result: result["current_ma"] / max(result["capacity_ma"], 1e-12))
         lines.append(f"{key:34s} {worst['label'][:60]:60s} {worst['current_ma']:8.3f} "
                      f"{worst['capacity_ma']:9.3f} {_rms(worst['rms_ma'], 9)}  {status}")
 

@@ -88,7 +88,7 @@ The parameters are checked before anything is drawn:
 
 Every length is on the 0.005 um drawing grid. `cell hbt_array` refuses a current that any level of the drawn path cannot carry, the PCell's own contacts and Metal1 included, and names the largest current each terminal can take. The library call `hbt_array()` refuses only where a level that akelay draws fails, so that a block such as `pa_core` can be drawn and its shortfall listed.
 
-A bad parameter, an unknown kit or a missing or unreadable `--around` file set ends the command with exit code 2 and a message that names the bad value. No file of the output set is left behind in that case.
+A bad parameter, an unknown kit or a missing or unreadable `--around` file set ends the command with exit code 2 and a one-line message that names the bad value, and so does a usage error (an unknown command or block, or a missing option). No file of the output set is left behind in that case.
 
 PCells are made once per parameter set and kit version (a hash of the kit's PCell library) and cached as GDS files under `$AKELAY_BUILD/pcell` (default `build/pcell`). Every KLayout run works in a folder of its own there (`run.PID.N`) with a private TMPDIR, because the kit's PCell library writes temporary files under fixed names that two runs would otherwise share. The PCell script stops if Python's temporary folder inside KLayout is not that folder. Each GDS is written in the run folder and moved into the cache only when the run is complete. The folder is removed after a clean run and kept, with the request and KLayout's log, after a failed one. The first call of a new variant takes a few seconds.
 
@@ -101,13 +101,13 @@ python -m akelay check terminals build/pa_core --json build/pa_core.terminals.js
 
 `check current` reads the GDS and the current paths stored in the pin file. It holds the mean current of every level (contacts and vias per level, metal widths across each path) to the DC limits of the process specification, Section 2.15, and prints the largest DC current per device that each drawn path carries. A strap's narrowest width is found exactly from the vertex coordinates of its merged shapes, 45-degree edges included. The specification gives no RMS limit, so the RMS current at full drive (`current_paths.rms`, per terminal, or per path where an item names its own figure) is printed beside the mean and not held, and `not given` stands where the pin file has none. `--levels` prints every level.
 
-An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it, and FAIL otherwise. Rows are matched as signoff matches them (`*` in CELL and ITEM, and a row without ITEM covers the whole cell). A row of the cell that names no item fails, and so does a row under which every item holds. The command exits 1 on FAIL. It exits 2 when it cannot run, for example on a missing file or pending list, a garbled path, an axis other than x or y, or a current, share, box or weight that is not a finite positive number. `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port, with each strap's squares integrated over its drawn width.
+An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it, and FAIL otherwise. A block may also file single levels under a wider row of the pending list, which each of them names in the pin file (`listed_as`). `pa_core` files Q2's base contacts and fingers so under `unbuilt:check:strap_current`. Such a filing opens the item only when every failing level of the item is filed and its row is on the list, so a failing level of Q1's base in the same item still fails the check. Rows are matched as signoff matches them (`*` in CELL and ITEM, and a row without ITEM covers the whole cell). A row of the cell that names no item fails, and so does a row under which every item holds. The command exits 1 on FAIL. It exits 2 when it cannot run, for example on a missing file or pending list, a garbled path, an axis other than x or y, or a current, share, box or weight that is not a finite positive number. `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port, with each strap's squares integrated over its drawn width.
 
 ## Benches and tools
 
 `benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay.analysis.conduction --angle A [--swing S] [--backoff-db DB] [--harmonic N]` prints the DC current, the fundamental, the efficiency and the harmonics of a clipped cosine collector current (Power Amplifiers, Eq. 16.3 and 16.4), and `--sweep` prints Figure 16.2b and plots it into `build/conduction_angle.png`. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
 
-The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X --full-max-mv Y`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
+The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
 
 The rest run outside CI and write their figures to the notes in `doc/`, which name each run.
 

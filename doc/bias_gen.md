@@ -30,18 +30,20 @@ Every pmos sits on its own source or on VDD33, and no subcircuit carries `m=`. `
 
 `.ci/run` on a clean clone of commit 09fee7b, 2026-12-23 (`signoff run signoff/pa.toml` inside `make test`, on the extraction `build/pa_core.series.spice` from `make extracted`). The same figures came from a run in the checkout before the last change of `bias_start`'s options. The rows are measured on this schematic and are met there. They stay listed in `signoff/pending` only because the layout is missing.
 
+The locked bias rows are all relative, so an RREF drawn 10 % long would move Q1's rest current by about 9 % and pass every one of them. Four spec rows of our own in `signoff/pa.toml` hold the absolute figures that the PA depends on, at every corner unless named: `iq1_rest` (Q1's rest current within 5 % of 5.67 mA, at typ only, because 5.67 mA is the design value there), `idd33_budget` (2 mA at most, the VDD33 budget that the PAE row charges), `vb2_headroom` (0.3 V at least) and `vb2_sink_full` (50 mV at most). Their limits are in the table. `signoff run signoff/pa.toml --only spec,goals,lock` in the checkout on 2026-12-23 at 22:41 UTC held all four on this schematic (`ROW/schematic` passes) with the figures of the table, 5.657 mA at typ, 0.981 mA at bs, 0.414 V at ws and 0.231 mV at ws at worst. Each row fails for want of a layout, like the locked ones, and its pending row starts with 'tool:' because signoff's lock check refuses any other pending row for a spec row that is not on the locked list.
+
 | Figure | Limit | typ | ws | bs |
 | --- | --- | --- | --- | --- |
-| Q1 rest current, `iq1_ma` | 5.67 mA within 5 % at typ | 5.657 | 5.161 | 6.127 |
+| Q1 rest current, `iq1_ma` | 5.67 mA within 5 % at typ (`iq1_rest`) | 5.657 | 5.161 | 6.127 |
 | Spread of Q1's current, -40 to 85 C, `iq_spread_pct` | 10 % (stretch) | 3.14 | 2.35 | 3.73 |
-| VDD33 current, `idd33_ma` | 2 mA at typ | 0.896 | 0.823 | 0.981 |
+| VDD33 current, `idd33_ma` | 2 mA (`idd33_budget`) | 0.896 | 0.823 | 0.981 |
 | VPA current of the two followers, `ivpa_bias_ma` | | 0.465 | 0.444 | 0.503 |
 | VBG (V) | | 1.110 | 1.127 | 1.092 |
 | VT (V) | | 0.7835 | 0.7340 | 0.8409 |
 | VB2 (V) | | 1.4002 | 1.3485 | 1.4617 |
 | VB2 shift, 2 mA sunk to 2 mA sourced, `vb2_shift_mv` | 50 mV | 0.047 | 0.130 | 0.022 |
-| VB2 shift, 2 mA sunk to 15 mA sourced, `vb2_shift_full_mv` | 50 mV (goal) | 0.061 | 0.231 | 0.032 |
-| Gate headroom of the VB2 follower at 15 mA, `vb2_headroom_v` | 0.3 V at ws | 0.741 | 0.414 | 1.056 |
+| VB2 shift, 2 mA sunk to 15 mA sourced, `vb2_shift_full_mv` | 50 mV (`vb2_sink_full`) | 0.061 | 0.231 | 0.032 |
+| Gate headroom of the VB2 follower at 15 mA, `vb2_headroom_v` | 0.3 V (`vb2_headroom`) | 0.741 | 0.414 | 1.056 |
 | `vb1_overshoot_pct` | 20 % | 10.8 | 6.8 | 14.0 |
 | `vb2_overshoot_pct` | 20 % | 1.5 | 0.3 | 3.8 |
 | VB2 overshoot for 0 to 15 mA, `vb2_full_overshoot_pct` | | 2.1 | 0 | 5.7 |

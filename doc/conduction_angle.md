@@ -25,14 +25,14 @@ python -m akelay.analysis.conduction --sweep
 
 `--sweep` prints Figure 16.2b from 20 to 360 degrees in steps of 10 and plots it at 1-degree steps into `build/conduction_angle.png` (or `$AKELAY_BUILD`), which is not committed.
 
-At full swing the equations give the chapter's figures to their printed digits (`tests/test_conduction.py`):
+At full swing the equations give the figures below. Where the chapter prints a figure (efficiency at 120, 180, 240 and 360 degrees, +0.61 and -2.14 dB against class A, H2 at 180 and 240 degrees), the code gives it to the chapter's printed digits. The chapter prints no figure at 300 degrees. `tests/test_conduction.py` holds every cell of this table to its printed digits.
 
 | alpha (deg) | IDC/Imax | I1/Imax | Efficiency (%) | Against class A, Figure 16.2b (dB) | At full swing (dB) | H2 (dBc) | H3 (dBc) |
 |---|---|---|---|---|---|---|---|
 | 120 | 0.21800 | 0.39100 | 89.68 | -2.136 | -1.068 | -3.04 | -9.06 |
 | 180 | 0.31831 | 0.50000 | 78.54 | 0.000 | 0.000 | -7.44 | vanishes |
 | 240 | 0.40600 | 0.53633 | 66.05 | +0.609 | +0.305 | -15.32 | -21.34 |
-| 300 | 0.47200 | 0.52045 | 55.13 | +0.346 | +0.173 | -31.27 | -32.52 |
+| 300 | 0.47204 | 0.52045 | 55.13 | +0.348 | +0.174 | -31.27 | -32.52 |
 | 360 | 0.50000 | 0.50000 | 50.00 | 0.000 | 0.000 | vanishes | vanishes |
 
 ## Power against class A

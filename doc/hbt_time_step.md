@@ -23,6 +23,8 @@ In this study the figures are held as follows:
 | Mean VPA current | mA | max |
 | Q2's mean base current | mA | max |
 | Least vCE of Q1 and of Q2 | V | min |
+| Peak vCE of Q1 | V | max |
+| Peak vCB of Q2 | V | max |
 
 The spectrum comes from `akelay/analysis/spectrum.py`. It reads the table that ngspice's `wrdata` writes on its own time points, and takes the mean, the RMS and the amplitude of each harmonic over a window of whole periods, each integral by the trapezoidal rule (so the harmonics are a DFT by the trapezoidal rule), with the window ends interpolated linearly. `tests/test_spectrum.py` checks it against a synthetic waveform with known DC, fundamental, 2nd and 3rd harmonics on uneven steps, and against ngspice's own `fourier` (DC and harmonics 1 to 3) and `meas rms` on the same run of `tests/cases/spectrum/rectifier.sp`. We do not use ngspice's `meas avg`, because in a scratch run of that deck at 2 ps steps it gave means 2e-4 to 1.3e-3 away from both the trapezoidal mean and `fourier` when `from` fell between two time points.
 
@@ -108,7 +110,7 @@ Note that the diagnostic card is a different device in saturation. With it, Q2 n
 | ws | wcs | 85 C | 1.9 V | 0.73749 V | 1.35333 V |
 | bs | bcs | -40 C | 2.1 V | 0.83909 V | 1.45607 V |
 
-H2 and H3 are taken at the load. Q2's base current is the current of the VB2 source. The least vCE of each transistor is the least over its four devices and over the window's time points, read between the device's own collector and emitter nodes (inside the terminal resistors that `make extracted` adds).
+H2 and H3 are taken at the load. Q2's base current is the current of the VB2 source. The least vCE of each transistor is the least over its four devices and over the window's time points, read between the device's own collector and emitter nodes (inside the terminal resistors that `make extracted` adds). The peak vCE of Q1 and the peak vCB of Q2 are the greatest values over the same devices and time points, read between the same inner nodes.
 
 Run: `.venv/bin/python tools/hbt_time_step.py core --steps 100 200 400 800 3200` on 2026-12-23 at 14:17 UTC, netlist `build/pa_core.series.spice` from `make extracted`, sha256 711b9a078a18.
 
@@ -165,9 +167,15 @@ The least vCE and the greatest base-collector voltage over a period, at T/200 an
 - The figure that moves most with the step is Q2's base current (1.64 mA at T/200 and 4.52 mA at T/3200 at typ and rated drive). The error therefore lives in Q2 and its forward-biased base-collector junction, the region that `gamm` and `qco` model.
 - The harmonics are at least 18 dB inside the -40 dBc limit at every step.
 
+## Peak voltages against breakdown
+
+The PA specification holds the peak vCE of Q1 to 1.5 V and the peak vCB of Q2 to 5.0 V, both at full drive (+8 dBm available). Held by the rule, the run of 22:37 UTC (last table of the next section) gives 1.040, 1.090 and 1.030 V for Q1 and 3.347, 3.738 and 3.273 V for Q2 at typ, ws and bs. Both transistors therefore stay under their rows at every corner, with the least margin at ws (0.41 V for Q1, 1.26 V for Q2). At rated drive the held peaks are lower, 0.963 V and 3.319 V at most.
+
+Note that these are bench figures, with ideal bias and 80 periods from the quiescent point at 2.44 GHz. The rows are held on pa_tran's settled figures, which this study does not give.
+
 ## The rule on the extracted core
 
-For each corner and drive, the rule applied to f(T/200) and f(T/400) from the run above. "Limit" is the large-step limit that the next pair of steps gives under the same 1/step law, 2 f(T/400) - f(T/800). "Safe side" says whether the held figure lies on the safe side of that limit. "Ratio" is (f(T/400) - f(T/800)) / (f(T/200) - f(T/400)) in linear units (mW, power ratio), which is 2 for a pure 1/step error.
+For each corner and drive, the rule applied to f(T/200) and f(T/400) from the run above (14:17 UTC, netlist 711b9a078a18). "Limit" is the large-step limit that the next pair of steps gives under the same 1/step law, 2 f(T/400) - f(T/800). "Safe side" says whether the held figure lies on the safe side of that limit. "Ratio" is (f(T/400) - f(T/800)) / (f(T/200) - f(T/400)) in linear units (mW, power ratio), which is 2 for a pure 1/step error.
 
 ### typ, rated drive
 
@@ -235,11 +243,41 @@ For each corner and drive, the rule applied to f(T/200) and f(T/400) from the ru
 | VPA (mA) | 33.831 | 33.777 | 33.886 | 0.054 | 33.940 | 33.694 | 33.418 | 33.861 | yes | 1.54 |
 | Q2 base (mA) | 0.288 | 0.334 | 0.242 | 0.046 | 0.288 | 0.412 | 0.680 | 0.256 | yes | 1.71 |
 
+### Peak vCE of Q1 and vCB of Q2
+
+The peaks were added to the study after the run above, so they come from a separate run on a netlist that `make` had rebuilt in the meantime. Run: `.venv/bin/python tools/hbt_time_step.py --jobs 3 core --netlist build/hbt_step_netlist/pa_core.series.spice --steps 200 400 800` on 2026-12-23 at 22:37 UTC, ngspice-45, on a copy of `build/pa_core.series.spice` with sha256 974b74caca82. Every run completed, and T/3200 was not run.
+
+| Corner | Drive | Figure | f(T/200) | f(T/400) | f* | Correction | Held | f(T/800) | Limit | Safe side | Ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rated | vCE Q1 (V) | 0.9495 | 0.9447 | 0.9542 | 0.0047 | 0.9590 | 0.9361 | 0.9534 | yes | 1.81 |
+| typ | rated | vCB Q2 (V) | 3.2208 | 3.1960 | 3.2456 | 0.0248 | 3.2704 | 3.1547 | 3.2372 | yes | 1.66 |
+| typ | full | vCE Q1 (V) | 1.0296 | 1.0242 | 1.0350 | 0.0054 | 1.0404 | 1.0168 | 1.0316 | yes | 1.37 |
+| typ | full | vCB Q2 (V) | 3.3387 | 3.3345 | 3.3430 | 0.0042 | 3.3472 | 3.3310 | 3.3380 | yes | 0.83 |
+| ws | rated | vCE Q1 (V) | 0.9465 | 0.9380 | 0.9549 | 0.0085 | 0.9634 | 0.9227 | 0.9532 | yes | 1.79 |
+| ws | rated | vCB Q2 (V) | 3.2056 | 3.1488 | 3.2624 | 0.0568 | 3.3192 | 3.0525 | 3.2451 | yes | 1.70 |
+| ws | full | vCE Q1 (V) | 1.0899 | 1.1076 | 1.0722 | 0.0177 | 1.0899 | 1.1108 | 1.1044 | no | 0.18 |
+| ws | full | vCB Q2 (V) | 3.6705 | 3.6368 | 3.7042 | 0.0337 | 3.7379 | 3.5755 | 3.6982 | yes | 1.82 |
+| bs | rated | vCE Q1 (V) | 0.9132 | 0.9123 | 0.9140 | 0.0008 | 0.9148 | 0.9110 | 0.9137 | yes | 1.60 |
+| bs | rated | vCB Q2 (V) | 3.0273 | 3.0223 | 3.0324 | 0.0050 | 3.0374 | 3.0152 | 3.0294 | yes | 1.42 |
+| bs | full | vCE Q1 (V) | 1.0293 | 1.0289 | 1.0296 | 0.0004 | 1.0300 | 1.0283 | 1.0295 | yes | 1.59 |
+| bs | full | vCB Q2 (V) | 3.2678 | 3.2653 | 3.2702 | 0.0024 | 3.2726 | 3.2614 | 3.2693 | yes | 1.64 |
+
+The peaks fall on the same device in nearly every run, Q1.0 for Q1 and Q2.3 for Q2. Every peak except one falls with a finer step, and its held figure lies on the safe side of the T/400, T/800 limit. The exception is Q1 at ws and full drive. Its peak rises from T/200 to T/400 and then hardly moves (ratio 0.18), so the held figure, which the rule leaves at f(T/200), lies 0.015 V below that limit and 0.021 V below f(T/800). Even f(T/800), 1.111 V, is 0.39 V under the 1.5 V row.
+
+The netlist of this run is not the one of the six tables above, and the old file was not kept, so the two netlists could not be compared. The other figures of the two runs differ a little at equal steps:
+
+- Pout by at most 0.0003 dB, PAE by 0.002 points, the VPA current by 0.002 mA and Q2's base current by 0.001 mA.
+- H2 and H3 by at most 0.03 dB, except at T/200 at full drive. There H2 reads -59.989 dBc against -59.918 dBc at typ, and H2 and H3 read -63.126 and -71.082 dBc against -63.359 and -71.658 dBc at bs.
+- So at bs and full drive the held H2 and H3 (-62.847 and -70.489 dBc) lie on the safe side of the T/400, T/800 limit in the new run, where the run of 14:17 UTC has them on the wrong side.
+- The least vCE and the greatest vBC at T/200 agree with the table of the saturation section to the digits given. Q1's least vCE at typ and full drive, not given in the tables above, is held 0.06 mV on the wrong side of its T/400, T/800 limit in the new run.
+
+The six tables above are left as they were, from the run of 14:17 UTC, and so are the saturation and run-time tables.
+
 ## Does the correction bound the drift?
 
 Towards finer steps it does not, and it is not meant to. From T/200 to T/800 the step count grows by three times the gap from T/200 to T/400, so a 1/step error moves a figure by about three corrections. At rated drive Pout at T/800 lies 0.067 dB (typ), 0.138 dB (ws) and 0.039 dB (bs) below the held figure, 2.7 to 3.1 times the correction. At T/3200 the extracted core reads 0.28, 0.46 and 0.13 dB below the held Pout at rated drive, and 0.01, 0.28 and 0.09 dB below it at full drive. The review's schematic figures at T/3200 were 11.099 dBm (typ) and 10.714 dBm (ws), against a held Pout of 11.329 and 11.098 dBm for the schematic in our runs below.
 
-Towards the model's own value, which under the 1/step law is the large-step limit, it does. Against the limit that T/400 and T/800 give, the held figure lies on the safe side for every figure at every corner and drive, with two exceptions. Both are harmonics at bs and full drive (H2 by 0.07 dB and H3 by 0.28 dB), where they sit at -63 and -72 dBc and move up and down with the step instead of drifting. The same holds on the schematic at typ and ws for Pout, PAE, H2, H3, the VPA current and Q2's base current.
+Towards the model's own value, which under the 1/step law is the large-step limit, it does. In the run of 14:17 UTC, against the limit that T/400 and T/800 give, the held figure lies on the safe side for every figure at every corner and drive, with two exceptions. Both are harmonics at bs and full drive (H2 by 0.07 dB and H3 by 0.28 dB), where they sit at -63 and -72 dBc and move up and down with the step instead of drifting. The same holds on the schematic at typ and ws for Pout, PAE, H2, H3, the VPA current and Q2's base current.
 
 The law itself holds well for Pout at rated drive (ratio 1.7 to 2.0) and less well for the currents and PAE (ratio 1.4 to 1.7). For those, the limit from T/400 and T/800 lies 0.3 to 0.65 of a correction away from f*, inside the margin that the held figure keeps. Where a figure barely moves with the step (Pout and PAE at full drive, PAE at bs), the ratio has no meaning, and the correction is then small in absolute terms.
 
@@ -296,6 +334,7 @@ Each ngspice run gets its own folder under `build/hbt_time_step/`, with the deck
 ## Not covered
 
 - Only 2.44 GHz was run. The rows at 2.402 and 2.48 GHz were not.
+- The peak voltages were run at T/200, T/400 and T/800 only, on netlist 974b74caca82. The schematic core and the diagnostic card were not rerun for them.
 - Each run is 80 periods from the quiescent point with ideal bias, not the settled drive steps of design review R6, so the figures are bench figures and not pa_tran's.
 - We have not found the cause in ngspice's VBIC code or in the card. The 1/step form suggests a charge that changes by a fixed amount at every step even with constant inputs, but that is not shown.
 - The diagnostic card does not saturate Q2, so no run shows directly that T/200 resolves the kit's waveform with Q2 saturated.
