@@ -30,7 +30,7 @@ Every pmos sits on its own source or on VDD33, and no subcircuit carries `m=`. `
 
 `.ci/run` on a clean clone of commit 09fee7b, 2026-12-23 (`signoff run signoff/pa.toml` inside `make test`, on the extraction `build/pa_core.series.spice` from `make extracted`). The same figures came from a run in the checkout before the last change of `bias_start`'s options. The rows are measured on this schematic and are met there. They stay listed in `signoff/pending` only because the layout is missing.
 
-The locked bias rows are all relative, so an RREF drawn 10 % long would move Q1's rest current by about 9 % and pass every one of them. Four spec rows of our own in `signoff/pa.toml` hold the absolute figures that the PA depends on, at every corner unless named: `iq1_rest` (Q1's rest current within 5 % of 5.67 mA, at typ only, because 5.67 mA is the design value there), `idd33_budget` (2 mA at most, the VDD33 budget that the PAE row charges), `vb2_headroom` (0.3 V at least) and `vb2_sink_full` (50 mV at most). Their limits are in the table. `.ci/run` on a clean clone of commit 3d70f3c (2026-12-23, the signoff run inside `make test`) held all four on this schematic (`ROW/schematic` passes) with the figures of the table, 5.657 mA at typ, 0.981 mA at bs, 0.414 V at ws and 0.231 mV at ws at worst. Each row fails for want of a layout, like the locked ones, and its pending row starts with 'tool:' because signoff's lock check refuses any other pending row for a spec row that is not on the locked list.
+The locked bias rows are all relative, so an RREF drawn 10 % long passes every one of them. `signoff sim signoff/pa.toml bias_dc --corner typ` on a copy of the project with RREF's segments at 22.43 um instead of 20.39 um gave Q1's rest current as 5.176 mA against 5.657 mA (-8.5 %) on 2026-12-23. Four spec rows of our own in `signoff/pa.toml` hold the absolute figures that the PA depends on, at every corner unless named: `iq1_rest` (Q1's rest current within 5 % of 5.67 mA, at typ only, because 5.67 mA is the design value there), `idd33_budget` (2 mA at most, the VDD33 budget that the PAE row charges), `vb2_headroom` (0.3 V at least) and `vb2_sink_full` (50 mV at most). Their limits are in the table. `.ci/run` on a clean clone of commit 3d70f3c (2026-12-23, the signoff run inside `make test`) held all four on this schematic (`ROW/schematic` passes) with the figures of the table, 5.657 mA at typ, 0.981 mA at bs, 0.414 V at ws and 0.231 mV at ws at worst. Each row fails for want of a layout, like the locked ones, and its pending row starts with 'tool:' because signoff's lock check refuses any other pending row for a spec row that is not on the locked list.
 
 | Figure | Limit | typ | ws | bs |
 | --- | --- | --- | --- | --- |
