@@ -8,6 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from . import real
+
 SWEEP_DEGREES = tuple(range(20, 361, 10))  # Figure 16.2b
 PLOT_DEGREES = tuple(range(20, 361))
 SMALL_HALF_ANGLE = 1e-2  # rad; below it the closed forms lose digits to cancellation
@@ -19,18 +21,11 @@ class ConductionError(ValueError):
 
 
 # INPUTS
-def _real(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ConductionError(f"{name} {value!r} is not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ConductionError(f"{name} {value} is not finite")
-    return value
 
 
 def check_angle(alpha_deg):
     """The conduction angle in degrees, refused outside (0, 360]."""
-    alpha_deg = _real(alpha_deg, "conduction angle")
+    alpha_deg = real(alpha_deg, "conduction angle", ConductionError)
     if not 0 < alpha_deg <= 360:
         raise ConductionError(f"conduction angle {alpha_deg:.9g} degrees lies outside (0, 360]")
     return alpha_deg
@@ -38,7 +33,7 @@ def check_angle(alpha_deg):
 
 def check_swing(swing):
     """V1/VCC, refused unless a finite number in (0, 1]."""
-    swing = _real(swing, "swing V1/VCC")
+    swing = real(swing, "swing V1/VCC", ConductionError)
     if not 0 < swing <= 1:
         raise ConductionError(f"swing V1/VCC {swing:.9g} lies outside (0, 1]")
     return swing
@@ -79,13 +74,13 @@ def _one_minus_cos(x):
 def dc(alpha_deg, imax=1.0):
     """DC current of the clipped cosine pulse."""
     theta = _half_angle(alpha_deg)
-    return _real(imax, "peak current") * _sin_minus_x_cos(theta) / (math.pi * _one_minus_cos(theta))
+    return real(imax, "peak current", ConductionError) * _sin_minus_x_cos(theta) / (math.pi * _one_minus_cos(theta))
 
 
 def fundamental(alpha_deg, imax=1.0):
     """Peak amplitude of the fundamental of the clipped cosine pulse."""
     theta = _half_angle(alpha_deg)
-    return _real(imax, "peak current") * _x_minus_sin(2 * theta) / (2 * math.pi * _one_minus_cos(theta))
+    return real(imax, "peak current", ConductionError) * _x_minus_sin(2 * theta) / (2 * math.pi * _one_minus_cos(theta))
 
 
 def harmonic(alpha_deg, n, imax=1.0):
@@ -95,7 +90,7 @@ def harmonic(alpha_deg, n, imax=1.0):
     if n == 1:
         return fundamental(alpha_deg, imax)
     theta = _half_angle(alpha_deg)
-    imax = _real(imax, "peak current")
+    imax = real(imax, "peak current", ConductionError)
     scale = 2 * imax / (math.pi * _one_minus_cos(theta))
 
     # Narrow pulses are integrated by Gauss-Legendre on a form without cancellation, because the Fourier
@@ -132,7 +127,7 @@ class Backoff(NamedTuple):
 
 
 def check_backoff(backoff_db):
-    backoff_db = _real(backoff_db, "back-off")
+    backoff_db = real(backoff_db, "back-off", ConductionError)
     if backoff_db < 0:
         raise ConductionError(f"back-off {backoff_db:.9g} dB is negative")
     return backoff_db

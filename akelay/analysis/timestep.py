@@ -1,6 +1,7 @@
 import math
-import numbers
 from typing import NamedTuple
+
+from . import real
 
 SENSES = ("min", "max")
 
@@ -17,15 +18,6 @@ class Held(NamedTuple):
     held: float        # f* moved by the correction towards the limit
 
 
-def _finite(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TimeStepError(f"{name} {value!r} is not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise TimeStepError(f"{name} {value} is not finite")
-    return value
-
-
 def _sense(sense):
     if sense not in SENSES:
         raise TimeStepError(f"limit sense {sense!r} is neither 'min' nor 'max'")
@@ -37,11 +29,11 @@ def _sense(sense):
 # coarser step is the better one and the extrapolation runs towards a larger step, not a smaller one.
 def estimate(coarse, fine):
     """f* from f(T/200) and f(T/400), both in a linear unit (mW, mA, V, %)."""
-    return 2 * _finite(coarse, "f(T/200)") - _finite(fine, "f(T/400)")
+    return 2 * real(coarse, "f(T/200)", TimeStepError) - real(fine, "f(T/400)", TimeStepError)
 
 
 def correction(coarse, fine):
-    return abs(_finite(coarse, "f(T/200)") - _finite(fine, "f(T/400)"))
+    return abs(real(coarse, "f(T/200)", TimeStepError) - real(fine, "f(T/400)", TimeStepError))
 
 
 def hold(coarse, fine, sense):
@@ -55,11 +47,11 @@ def hold(coarse, fine, sense):
 
 # DB FIGURES
 def to_linear(db):
-    return 10 ** (_finite(db, "dB figure") / 10)
+    return 10 ** (real(db, "dB figure", TimeStepError) / 10)
 
 
 def to_db(linear, name="figure"):
-    linear = _finite(linear, name)
+    linear = real(linear, name, TimeStepError)
     if linear <= 0:
         raise TimeStepError(f"{name} {linear:.6g} is not positive, so it has no value in dB")
     return 10 * math.log10(linear)
@@ -76,5 +68,5 @@ def hold_db(coarse, fine, sense):
 
 
 def meets(value, limit, sense):
-    value, limit = _finite(value, "figure"), _finite(limit, "limit")
+    value, limit = real(value, "figure", TimeStepError), real(limit, "limit", TimeStepError)
     return value >= limit if _sense(sense) == "min" else value <= limit
