@@ -30,9 +30,10 @@ gds: $(STAMP)
 	$(PYTHON) -m akelay block pa_core --out build/pa_core
 	$(PYTHON) -m akelay schematic bias_gen --out build/bias_gen.spice
 
-# CURRENT DENSITY of every drawn path; items that may fail stand in signoff/pending
+# CURRENT DENSITY of every drawn path at the full-drive currents of pa_tran (tools/pa_tran_currents.py);
+# items that may fail stand in signoff/pending
 current: gds
-	$(PYTHON) -m akelay check current build/pa_core --pending signoff/pending
+	$(PYTHON) -m akelay check current build/pa_core --pending signoff/pending --currents views/pa_core.currents.json
 
 # Series resistance of each HBT terminal out to its port, which extraction leaves out
 terminals: gds

@@ -109,6 +109,8 @@ def parser():
     current.add_argument("stem", help="STEM of a file set written with current paths")
     current.add_argument("--pending", default="signoff/pending", help="open items that may fail")
     current.add_argument("--levels", action="store_true", help="also print every level with its mean and RMS current")
+    current.add_argument("--currents", default=None,
+                         help="simulated full-drive currents (tools/pa_tran_currents.py) in place of the pin file's")
     terminals = checks.add_parser("terminals", help="series resistance of each device terminal")
     terminals.add_argument("stem")
     terminals.add_argument("--json", default=None, help="also write the figures to this file")
@@ -156,7 +158,7 @@ def _refuse_overloaded(cell):
 
 def _check(args):
     if args.check == "current":
-        lines, verdict = check_current(args.stem, args.pending, levels=args.levels)
+        lines, verdict = check_current(args.stem, args.pending, levels=args.levels, currents=args.currents)
         print("\n".join(lines))
         return 1 if verdict == "FAIL" else 0
     name, devices = terminal_resistance(args.stem)

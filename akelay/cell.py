@@ -38,6 +38,7 @@ class Cell:
         self.paths = []        # current paths of the layout check, see akelay.checks.current
         self.currents = {}     # mA per terminal that the paths are held to
         self.required = {}
+        self.margin = None     # of the held currents over the required ones, as the generator sized the paths
         self.rms = {}          # mA at full drive per terminal or named path, printed beside the held mean
         self.series = {}       # wiring of each device terminal out to its port
 
@@ -156,6 +157,8 @@ class Cell:
                                          "items": self.paths, "series": self.series}
                 if self.rms:
                     info["current_paths"]["rms"] = self.rms
+                if self.margin is not None:
+                    info["current_paths"]["margin"] = self.margin
             paths[2].write_text(json.dumps(info, indent=1) + "\n")
         except BaseException:
             for path in paths:
@@ -318,6 +321,7 @@ def read(stem):
         cell.currents = current.get("currents", {})
         cell.required = current.get("required", {})
         cell.rms = current.get("rms", {})
+        cell.margin = current.get("margin")
         cell.series = current.get("series", {})
     return cell
 

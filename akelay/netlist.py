@@ -7,7 +7,7 @@ from pathlib import Path
 
 TERMINALS = ("C", "B", "E")
 TRANSISTOR_OF_BASE = {"b1": "Q1", "vb2": "Q2"}
-DEVICES_PER_TRANSISTOR = 4
+TRANSISTORS = ("Q1", "Q2")
 MODEL = "npn13g2v"
 GLOBAL_NODES = {"0"}
 COMMAND = "python -m akelay netlist series"
@@ -135,7 +135,7 @@ def flatten(definitions, name, prefix="", mapping=None, calling=()):
 # HBT DEVICES
 def find_devices(body):
     """The npn13G2v calls of a flat body, grouped into Q1 and Q2 by base net and numbered in file order."""
-    devices, found = [], {"Q1": 0, "Q2": 0}
+    devices, found = [], dict.fromkeys(TRANSISTORS, 0)
     for tokens in body:
         if not any("npn13g2" in token.lower() for token in tokens):
             continue
@@ -151,8 +151,8 @@ def find_devices(body):
         found[transistor] += 1
 
     for transistor, count in found.items():
-        if count != DEVICES_PER_TRANSISTOR:
-            raise NetlistError(f"{transistor} has {count} npn13G2v devices, expected {DEVICES_PER_TRANSISTOR}")
+        if count == 0:
+            raise NetlistError(f"{transistor} has no npn13G2v device")
         nets = {tuple(net.lower() for net in device.nodes) for device in devices if device.transistor == transistor}
         if len(nets) != 1:
             raise NetlistError(f"the devices of {transistor} do not share their nets: {sorted(nets)}")
@@ -210,8 +210,8 @@ def load_resistances(text, source="the resistance file"):
         if not isinstance(entry, dict):
             raise NetlistError(f"{source}: device entry {entry!r} is not an object")
         transistor, index = entry.get("transistor"), entry.get("index")
-        if transistor not in ("Q1", "Q2") or type(index) is not int or not 0 <= index < DEVICES_PER_TRANSISTOR:
-            raise NetlistError(f"{source}: entry {entry!r} needs transistor Q1 or Q2 and index 0 to 3")
+        if transistor not in TRANSISTORS or type(index) is not int or index < 0:
+            raise NetlistError(f"{source}: entry {entry!r} needs transistor Q1 or Q2 and an index of 0 or more")
         if (transistor, index) in values:
             raise NetlistError(f"{source}: {transistor} index {index} is given twice")
         extra = set(entry) - {"transistor", "index", *TERMINALS}
@@ -228,11 +228,26 @@ def load_resistances(text, source="the resistance file"):
             ohms[terminal] = float(value)
         values[(transistor, index)] = ohms
 
-    for transistor in ("Q1", "Q2"):
-        for index in range(DEVICES_PER_TRANSISTOR):
+    # indices of a transistor run from 0 without a gap
+    for transistor in TRANSISTORS:
+        indices = sorted(index for name, index in values if name == transistor)
+        if not indices:
+            raise NetlistError(f"{source}: no entry for {transistor}")
+        for index in range(indices[-1]):
             if (transistor, index) not in values:
                 raise NetlistError(f"{source}: no entry for {transistor} index {index}")
     return data["generator"], values
+
+
+def match_resistances(devices, values):
+    """Every device found has exactly one entry of the resistance file, and every entry has its device."""
+    for transistor in TRANSISTORS:
+        found = sorted(device.index for device in devices if device.transistor == transistor)
+        given = sorted(index for name, index in values if name == transistor)
+        if found != given:
+            plural = "" if len(found) == 1 else "s"
+            raise NetlistError(f"{transistor} has {len(found)} npn13G2v device{plural} in the netlist and "
+                               f"{len(given)} in the resistance file")
 
 
 # SERIES COPY
@@ -245,6 +260,7 @@ def series_netlist(text, values, title):
     def resistor(device, terminal, net, node):
         return f"RS{node} {net} {node} {values[(device.transistor, device.index)][terminal]!r}"
 
+    match_resistances(find_devices(core.body), values)
     _, body = with_series(core.ports, core.body, resistor)
     names = Counter(line.split()[0].lower() for line in body)
     repeated = sorted(name for name, count in names.items() if count > 1)

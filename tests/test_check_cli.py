@@ -141,6 +141,31 @@ def test_terminals_of_the_strap_cell(strap, capsys):
     assert out.splitlines()[-1].split()[2:] == ["0.8800", "6.0000", "1.1000"]
 
 
+def renumbered(strap, folder, indices):
+    """A copy of the strap cell with the wiring of its one device under each of INDICES."""
+    series = json.loads(strap.with_suffix(".pins.json").read_text())["current_paths"]["series"]
+    changes = [(f"current_paths.series.Q/{terminal}/0", DELETE, "") for terminal in "CBE"]
+    changes += [(f"current_paths.series.Q/{terminal}/{index}", series[f"Q/{terminal}/0"], "")
+                for index in indices for terminal in "CBE"]
+    return edited(strap, folder, changes)
+
+
+def test_terminals_of_two_devices(strap, tmp_path, capsys):
+    status, out, err = in_process(capsys, "check", "terminals", renumbered(strap, tmp_path, [0, 1]))
+    assert status == 0, err
+    assert [line.split()[:2] for line in out.splitlines()[-2:]] == [["Q", "1"], ["Q", "2"]]
+
+
+@pytest.mark.parametrize("indices, word", [([1], "none for device 0"), ([0, 2], "none for device 1")])
+def test_terminals_with_a_gap_in_the_devices_fail(strap, tmp_path, capsys, indices, word):
+    json_out = tmp_path / "t.json"
+    status, out, err = in_process(capsys, "check", "terminals", renumbered(strap, tmp_path, indices),
+                                  "--json", json_out)
+    assert status == 2 and out == ""
+    assert len(err.splitlines()) == 1 and word in err, err
+    assert not json_out.exists()
+
+
 # GARBLED PIN FILES
 @pytest.mark.parametrize("command", ["current", "terminals"])
 @pytest.mark.parametrize("key, value, word", edits("garbled_strap.txt"),
@@ -349,14 +374,18 @@ def test_metal2_emitter_strap(tmp_path):
 
 
 # PA CORE: A HALVED GND BAR MUST FAIL THE CURRENT CHECK
-@pytest.fixture(scope="module")
-def patched_core(tmp_path_factory):
+def patched(tmp_path_factory, fault):
     copy = tmp_path_factory.mktemp("copy")
     shutil.copytree(ROOT / "akelay", copy / "akelay", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "gnd_bar_halved.patch"
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return copy
+
+
+@pytest.fixture(scope="module")
+def patched_core(tmp_path_factory):
+    return patched(tmp_path_factory, "gnd_bar_halved")
 
 
 def test_halved_gnd_bar_fails_the_current_check(patched_core, tmp_path):
@@ -374,3 +403,22 @@ def test_halved_gnd_bar_fails_the_current_check(patched_core, tmp_path):
     assert "pa_core:em:gnd_strap" in run.stdout.splitlines()[-1]
     # the VT strap prints RT's RMS current at ws full drive
     assert status_of(run.stdout, "pa_core:em:vt_strap").split()[-2:] == ["8.680", "pass"]
+
+
+# PA CORE WITH ONE Q1 DEVICE: every device keeps its own terminal wiring
+def test_terminals_of_a_core_with_one_q1_device(tmp_path_factory, tmp_path):
+    import os
+    import sys
+    copy = patched(tmp_path_factory, "q1_one_instance")
+    stem, table = tmp_path / "pa_core", tmp_path / "terminals.json"
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    for command in (["block", "pa_core", "--out", str(stem)], ["check", "terminals", str(stem), "--json", str(table)]):
+        run = subprocess.run([sys.executable, "-m", "akelay", *command], cwd=copy, env=environment,
+                             capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout + run.stderr
+    devices = json.loads(table.read_text())["devices"]
+    assert [(device["transistor"], device["index"]) for device in devices] == [
+        ("Q1", 0), ("Q2", 0), ("Q2", 1), ("Q2", 2), ("Q2", 3)]
+    # only Q2's first device lies under the MID plate, the others reach it along their emitter strap
+    emitters = [device["E"] for device in devices[1:]]
+    assert emitters == sorted(emitters) and emitters[0] < emitters[-1]

@@ -130,9 +130,10 @@ def test_first_line_names_the_generator():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("q1_three_devices.spice", "Q1 has 3"),
-    ("q1_five_devices.spice", "Q1 has 5"),
-    ("q2_three_devices.spice", "Q2 has 3"),
+    ("q1_three_devices.spice", "Q1 has 3 npn13G2v devices in the netlist and 4 in the resistance file"),
+    ("q1_five_devices.spice", "Q1 has 5 npn13G2v devices in the netlist and 4 in"),
+    ("q2_three_devices.spice", "Q2 has 3 npn13G2v devices in the netlist and 4 in"),
+    ("q2_no_devices.spice", "Q2 has no npn13G2v device"),
     ("device_three_nodes.spice", "unparsed device line"),
     ("device_as_q_element.spice", "unparsed device line"),
     ("device_npn13g2.spice", "unparsed device line"),
@@ -149,10 +150,34 @@ def test_bad_netlist_fails(name, message):
         copied(core=name)
 
 
+# ONE Q1 DEVICE
+def test_single_q1_device_gets_its_own_resistors():
+    lines = lines_of(copied("q1_one_device.spice", "terminals_q1_one.json"))
+    resistors = [line for line in lines if line.startswith("RS")]
+    assert len(resistors) == 15
+    assert "X32 q1_0_c q1_0_b q1_0_e GND npn13g2v nx=4 le=5e-06" in lines
+    assert "RSq1_0_b B1 q1_0_b 2.5" in resistors
+    assert not any(line.startswith("RSq1_1") for line in resistors)
+    assert "RSq2_3_b VB2 q2_3_b 15.0" in resistors
+
+
+# Every device of the netlist needs its entry and every entry its device, in both directions.
+@pytest.mark.parametrize("core, terminals, message", [
+    ("q1_one_device.spice", "terminals.json", "Q1 has 1 npn13G2v device in the netlist and 4 in the resistance file"),
+    ("pa_core.spice", "terminals_q1_one.json", "Q1 has 4 npn13G2v devices in the netlist and 1 in the resistance file"),
+    ("pa_core.spice", "terminals_no_q2_3.json", "Q2 has 4 npn13G2v devices in the netlist and 3 in"),
+    ("q1_three_devices.spice", "terminals_q1_one.json", "Q1 has 3 npn13G2v devices in the netlist and 1 in"),
+])
+def test_devices_and_entries_that_differ_fail(core, terminals, message):
+    with pytest.raises(NetlistError, match=message):
+        copied(core, terminals)
+
+
 # TERMINAL RESISTANCES
 @pytest.mark.parametrize("name, message", [
-    ("terminals_no_q2_3.json", "no entry for Q2 index 3"),
     ("terminals_no_q1_0.json", "no entry for Q1 index 0"),
+    ("terminals_index_4.json", "no entry for Q1 index 3"),
+    ("terminals_no_q2.json", "no entry for Q2$"),
     ("terminals_no_b.json", "Q1 index 1 has no B value"),
     ("terminals_no_e.json", "Q2 index 2 has no E value"),
     ("terminals_negative.json", "Q1 index 2 C = -0.001 is not a finite value"),
@@ -160,8 +185,7 @@ def test_bad_netlist_fails(name, message):
     ("terminals_infinite.json", "Q2 index 1 E = inf is not a finite value"),
     ("terminals_string.json", "Q1 index 3 C = '0.5' is not a finite value"),
     ("terminals_true.json", "Q1 index 3 C = True is not a finite value"),
-    ("terminals_index_4.json", "index 0 to 3"),
-    ("terminals_index_minus_1.json", "index 0 to 3"),
+    ("terminals_index_minus_1.json", "an index of 0 or more"),
     ("terminals_q3.json", "Q1 or Q2"),
     ("terminals_twice.json", "Q1 index 2 is given twice"),
     ("terminals_unknown_key.json", r"unknown keys \['S'\]"),
@@ -180,6 +204,11 @@ def test_zero_is_accepted():
     assert values_of("terminals_zero.json")[("Q1", 0)]["E"] == 0.0
 
 
+def test_any_count_from_index_0_is_accepted():
+    assert sorted(values_of("terminals_q1_one.json")) == [("Q1", 0), ("Q2", 0), ("Q2", 1), ("Q2", 2), ("Q2", 3)]
+    assert len(values_of("terminals_no_q2_3.json")) == 7
+
+
 def test_netlist_error_is_a_value_error():
     assert issubclass(NetlistError, ValueError)
 
@@ -188,6 +217,12 @@ def test_netlist_error_is_a_value_error():
 def series_command(tmp_path, core="pa_core.spice", terminals="terminals.json"):
     out = tmp_path / "out.spice"
     return out, akelay_cli("netlist", "series", CASES / core, CASES / terminals, "--out", out)
+
+
+def test_command_writes_the_copy_with_one_q1_device(tmp_path):
+    out, result = series_command(tmp_path, "q1_one_device.spice", "terminals_q1_one.json")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"wrote {out} with 15 series resistors\n"
 
 
 def test_command_writes_the_copy(tmp_path):
@@ -202,6 +237,7 @@ def test_command_writes_the_copy(tmp_path):
 @pytest.mark.parametrize("core, terminals, message", [
     ("pa_core.spice", "terminals_negative.json", "Q1 index 2 C = -0.001"),
     ("q1_three_devices.spice", "terminals.json", "Q1 has 3 npn13G2v devices"),
+    ("q1_one_device.spice", "terminals.json", "Q1 has 1 npn13G2v device in the netlist and 4"),
     ("pa_core.spice", "terminals_not_json.json", "is not JSON"),
     ("not_text.spice", "terminals.json", "not_text.spice is not a text file"),
     ("none.spice", "terminals.json", "none.spice: No such file or directory"),

@@ -270,6 +270,7 @@ def pa_core(name="pa_core"):
     cell.currents = {f"{name}/{terminal}": part.currents[terminal]
                      for name, part in (("Q1", q1), ("Q2", q2)) for terminal in ("C", "E", "B")}
     cell.required = dict(FULL_DRIVE_MA)
+    cell.margin = MARGIN
     cell.rms = dict(FULL_DRIVE_RMS_MA, RT=RT_RMS_MA)
     cell.series = _series(q1, q2, rise, mid, {"E": gnd_run, "B": b1_run}, vb2_run)
 
@@ -298,31 +299,58 @@ def _ladder(part, terminal, index, exit, dy=0.0):
             for (low, high), weight in pieces]
 
 
+def _to_plate(part, index, plate, dy):
+    """Emitter strap of a Q2 device beyond the ends of the MID plate, from the device to the plate's nearer end."""
+    metal, ((_, y0), (_, y1)) = part.straps["E"]
+    centres = part.centres
+    centre = centres[index]
+    if centre > plate[1]:
+        stops = [plate[1]] + [x for x in centres if plate[1] < x <= centre]
+        pieces = [((low, high), sum(x >= high for x in centres)) for low, high in zip(stops, stops[1:])]
+    elif centre < plate[0]:
+        stops = [x for x in centres if centre <= x < plate[0]] + [plate[0]]
+        pieces = [((low, high), sum(x <= low for x in centres)) for low, high in zip(stops, stops[1:])]
+    else:
+        return []
+    return [dict(paths.item("run", f"E strap {low:.2f} to {high:.2f}", "E", 1.0, "series", "sized",
+                            metal=metal, box=[[low, y0 + dy], [high, y1 + dy]], axis="x"), weight=weight)
+            for (low, high), weight in pieces]
+
+
 def _series(q1, q2, rise, mid, q1_runs, vb2_run):
     """Wiring of every device terminal out to its port, as series elements that the check turns into ohms.
 
     Q1's emitter and base leave at the left end of their straps (the GND pin and the B1 net), Q2's base at the right
     (VB2 pin). RFOUT covers Q2's whole collector strap; its current is taken to leave at the left end.
-    MID is shared: each Q1 collector and the Q2 emitter above it take half of the plate between them.
+    MID is shared: each Q1 collector takes half of the plate column over it, and each Q2 emitter the other half of
+    the column nearest to it. A Q2 device beyond the plate's ends reaches it along its own emitter strap.
     """
     series = {}
-    count = len(q1.centres)
+    q1_count, q2_count = len(q1.centres), len(q2.centres)
 
     def run(label, metal, box, axis, weight):
         return dict(paths.item("run", label, "series", 1.0, "series", "sized", metal=metal,
                                box=[list(point) for point in box], axis=axis), weight=weight)
 
     pitch = q1.devices["pitch"]
-    for index in range(count):
-        column = ((q1.centres[index] - pitch / 2, mid[0][1]), (q1.centres[index] + pitch / 2, mid[1][1]))
-        half_mid = run(f"MID plate over device {index + 1}", "TopMetal1", column, "y", 0.5)
+    columns = [((centre - pitch / 2, mid[0][1]), (centre + pitch / 2, mid[1][1])) for centre in q1.centres]
+    for index in range(q1_count):
+        half_mid = run(f"MID plate over device {index + 1}", "TopMetal1", columns[index], "y", 0.5)
         series[f"Q1/E/{index}"] = (q1.series[f"E/{index}"] + _ladder(q1, "E", index, "left")
-                                   + [run("GND bar", "TopMetal1", q1_runs["E"], "x", count)])
+                                   + [run("GND bar", "TopMetal1", q1_runs["E"], "x", q1_count)])
         series[f"Q1/B/{index}"] = (q1.series[f"B/{index}"] + _ladder(q1, "B", index, "left")
-                                   + [run("B1 strap", "Metal2", q1_runs["B"], "x", count)])
+                                   + [run("B1 strap", "Metal2", q1_runs["B"], "x", q1_count)])
         series[f"Q1/C/{index}"] = q1.series[f"C/{index}"] + [half_mid]
-        series[f"Q2/E/{index}"] = paths.moved(q2.series[f"E/{index}"], dy=rise) + [half_mid]
+
+    # each column carries the current of the Q1 device below it, q2_count / q1_count Q2 devices' worth
+    plate = (mid[0][0], mid[1][0])
+    for index, centre in enumerate(q2.centres):
+        below = min(range(q1_count), key=lambda column: abs(q1.centres[column] - centre))
+        share = 0.5 * q2_count / q1_count
+        half_mid = run(f"MID plate over device {below + 1}", "TopMetal1", columns[below], "y", share)
+        series[f"Q2/E/{index}"] = (paths.moved(q2.series[f"E/{index}"], dy=rise) + _to_plate(q2, index, plate, rise)
+                                   + [half_mid])
         series[f"Q2/C/{index}"] = paths.moved(q2.series[f"C/{index}"], dy=rise) + _ladder(q2, "C", index, "left", rise)
         series[f"Q2/B/{index}"] = (paths.moved(q2.series[f"B/{index}"], dy=rise) + _ladder(q2, "B", index, "right", rise)
-                                   + [run("VB2 strap", "Metal2", vb2_run, "x", count)])
+                                   + [run("VB2 strap", "Metal2", vb2_run, "x", q2_count)])
     return series

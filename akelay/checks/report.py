@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 
 from . import current as paths
+from . import simulated
 
 
 class ReportError(ValueError):
@@ -49,6 +50,9 @@ def _validate(data):
     """Every number of the current paths: currents, required and RMS currents, items and series elements."""
     paths.currents(data["currents"])
     paths.currents(data.get("required", {}), "required current")
+    margin = data.get("margin", 1.0)
+    if not (paths.number(margin) and margin >= 1):
+        raise paths.CurrentError(f"margin {paths.short(margin)} must be a finite number of 1 or more")
     rms = paths.currents(data.get("rms", {}), "RMS current")
     for entry in data["items"]:
         paths.checked(entry)
@@ -106,20 +110,55 @@ def _rms(value, width):
     return f"{value:{width}.3f}" if value is not None else f"{'not given':>{width}s}"
 
 
-def check(stem, pending, levels=False):
-    """Printed lines and the verdict (PASS, OPEN or FAIL) of the current check of STEM."""
+def _simulated(data, path, pins):
+    """Held, required and RMS currents from a file of simulated currents, and the lines that name it.
+
+    The pin file's currents are its generator's sizing currents, the required ones times the margin. Only the
+    required currents are replaced here, so every level is still held at the margin times them.
+    """
+    drive = simulated.read(path)
+    if "margin" not in data:
+        raise ReportError(f"{pins} gives no margin, so the currents of {path} cannot stand in for its own")
+    margin = data["margin"]
+    terminals = {entry["terminal"] for entry in data["items"]}
+    table = simulated.needed(drive, terminals | {entry["rms"] for entry in data["items"] if entry.get("rms")})
+    required = {terminal: abs(table[terminal]["dc_ma"]) for terminal in terminals}
+    asked = {terminal: margin * value for terminal, value in required.items()}
+    rms = {key: entry["rms_ma"] for key, entry in table.items()}
+
+    lines = ["", f"currents from {drive['path']} ({drive['generator']}), the greatest over "
+             f"{len(drive['runs'])} runs",
+             f"Each level is held at {margin:g} times the DC current of its terminal, the margin of the pin file.",
+             "The pin file's own full-drive figures (pin DC, pin RMS) are printed beside them and not used.",
+             "", f"{'name':10s} {'pin DC':>9s} {'DC mA':>9s} {'at':16s} {'pin RMS':>9s} {'RMS mA':>9s} at"]
+    for key, entry in table.items():
+        dc_at = f"{entry['dc_corner']} {entry['dc_carrier_hz'] / 1e9:.3f} GHz"
+        rms_at = f"{entry['rms_corner']} {entry['rms_carrier_hz'] / 1e9:.3f} GHz"
+        lines.append(f"{key:10s} {_rms(data.get('required', {}).get(key), 9)} {entry['dc_ma']:9.3f} {dc_at:16s} "
+                     f"{_rms(data.get('rms', {}).get(key), 9)} {entry['rms_ma']:9.3f} {rms_at}")
+    return asked, required, rms, lines
+
+
+def check(stem, pending, levels=False, currents=None):
+    """Printed lines and the verdict (PASS, OPEN or FAIL) of the current check of STEM.
+
+    CURRENTS is a file of simulated full-drive currents (tools/pa_tran_currents.py) that stands in for the
+    required currents of the pin file.
+    """
     name, shapes, data = load(stem)
     keys = pending_rows(pending)
     rows = own_rows(keys, name)
-    rms = data.get("rms", {})
-    results = paths.judge(paths.evaluate(shapes, data["items"]), data["currents"], rms)
-    required = data.get("required", {})
+    asked, required, rms, source = data["currents"], data.get("required", {}), data.get("rms", {}), []
+    if currents is not None:
+        asked, required, rms, source = _simulated(data, currents, Path(stem).with_suffix(".pins.json"))
+    results = paths.judge(paths.evaluate(shapes, data["items"]), asked, rms)
     lines = [f"current check of {name}: DC limits of the process specification, Section 2.15",
              "The mean current is held to these limits.",
              "RMS at full drive is printed and not held, because the specification gives DC limits only.",
+             *source,
              "", f"{'terminal':10s} {'asked mA':>9s} {'carried mA':>11s} {'RMS mA':>9s}  limiting level"]
     for terminal, (value, result) in sorted(paths.largest(results).items()):
-        lines.append(f"{terminal:10s} {data['currents'][terminal]:9.3f} {value:11.3f} {_rms(rms.get(terminal), 9)}  "
+        lines.append(f"{terminal:10s} {asked[terminal]:9.3f} {value:11.3f} {_rms(rms.get(terminal), 9)}  "
                      f"{result['label']} ({result['level']})")
 
     lines += ["", "largest DC current per device that the drawn path carries:"]
@@ -214,5 +253,11 @@ def terminals(stem):
     for key, values in devices.items():
         if set(values) != {"C", "B", "E"}:
             raise ReportError(f"{key[0]} device {key[1]} lacks a terminal: {sorted(values)}")
+    # the netlist numbers the devices of a transistor from 0, so a gap would pair them wrongly
+    for transistor in {transistor for transistor, _ in devices}:
+        last = max(index for name, index in devices if name == transistor)
+        missing = [index for index in range(last) if (transistor, index) not in devices]
+        if missing:
+            raise ReportError(f"{transistor} has wiring for device {last} but none for device {missing[0]}")
     return name, [dict(transistor=transistor, index=index, **values)
                   for (transistor, index), values in sorted(devices.items())]

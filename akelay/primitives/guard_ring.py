@@ -84,6 +84,7 @@ def guard_ring(around, kind="ptap", width=None, margin=None, net=None, name=None
     cell.instance("0", around, around.ports)
     cell.paths, cell.currents = list(around.paths), dict(around.currents)
     cell.required, cell.series, cell.rms = dict(around.required), dict(around.series), dict(around.rms)
+    cell.margin = around.margin
     for pin in around.pins:
         cell.pin(pin["name"], pin["metal"], pin["box"])
     (x0, y0), (x1, y1) = around.bbox()

@@ -43,7 +43,7 @@ The following must already be on the machine:
 | --- | --- |
 | `all` (default) | set-up, `current`, `extracted`, then `signoff run signoff/pa.toml` |
 | `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json`, and `python -m akelay schematic bias_gen --out build/bias_gen.spice`, which signoff compares with `views/bias_gen.spice` |
-| `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending` |
+| `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending --currents views/pa_core.currents.json` |
 | `terminals` | `gds`, then the series resistance of every HBT terminal out to its port, also written to `build/pa_core.terminals.json` |
 | `extracted` | `terminals`, then Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`) and `python -m akelay netlist series`, which adds a resistor in series with every HBT terminal and writes `build/pa_core.series.spice`, the netlist that the benches simulate |
 | `drc`, `lvs`, `pex` | `gds` (`extracted` for `pex`), then the one sign-off group (`--only drc` and so on) |
@@ -95,19 +95,25 @@ PCells are made once per parameter set and kit version (a hash of the kit's PCel
 ## Checking a cell
 
 ```
-python -m akelay check current build/pa_core --pending signoff/pending [--levels]
+python -m akelay check current build/pa_core --pending signoff/pending [--levels] [--currents FILE]
 python -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
 ```
 
 `check current` reads the GDS and the current paths stored in the pin file. It holds the mean current of every level (contacts and vias per level, metal widths across each path) to the DC limits of the process specification, Section 2.15, and prints the largest DC current per device that each drawn path carries. A strap's narrowest width is found exactly from the vertex coordinates of its merged shapes, 45-degree edges included. The specification gives no RMS limit, so the RMS current at full drive (`current_paths.rms`, per terminal, or per path where an item names its own figure) is printed beside the mean and not held, and `not given` stands where the pin file has none. `--levels` prints every level.
 
+The pin file's currents are the generator's own. `pa_core` writes them as 1.25 times the greatest DC currents of the schematic runs in `doc/pa_currents.md` (`MARGIN` and `FULL_DRIVE_MA` in `akelay/blocks/pa_core.py`), with the larger of C and E on both, and records that margin as `current_paths.margin`. With `--currents FILE` the check takes the full-drive currents from a file written by `tools/pa_tran_currents.py` instead. Each level is then held at the pin file's margin times pa_tran's held DC current of its own terminal, and pa_tran's RMS current is printed beside it and not held. The output names the file and its generator line, and prints pa_tran's figure of every terminal beside the pin file's. A pin file without a margin, or a currents file that is missing, garbled or lacks a terminal or RMS key that an item names, stops the check with exit code 2.
+
 An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it, and FAIL otherwise. A block may also file single levels under a wider row of the pending list, which each of them names in the pin file (`listed_as`). `pa_core` files Q2's base contacts and fingers so under `unbuilt:check:strap_current`. Such a filing opens the item only when every failing level of the item is filed and its row is on the list, so a failing level of Q1's base in the same item still fails the check. Rows are matched as signoff matches them (`*` in CELL and ITEM, and a row without ITEM covers the whole cell). A row of the cell that names no item fails, and so does a row under which every item holds. The command exits 1 on FAIL. It exits 2 when it cannot run, for example on a missing file or pending list, a garbled path, an axis other than x or y, or a current, share, box or weight that is not a finite positive number. `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port, with each strap's squares integrated over its drawn width.
 
 ## Benches and tools
 
-`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay.analysis.conduction --angle A [--swing S] [--backoff-db DB] [--harmonic N]` prints the DC current, the fundamental, the efficiency and the harmonics of a clipped cosine collector current (Power Amplifiers, Eq. 16.3 and 16.4), and `--sweep` prints Figure 16.2b and plots it into `build/conduction_angle.png`. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it.
+`benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay.analysis.conduction --angle A [--swing S] [--backoff-db DB] [--harmonic N]` prints the DC current, the fundamental, the efficiency and the harmonics of a clipped cosine collector current (Power Amplifiers, Eq. 16.3 and 16.4), and `--sweep` prints Figure 16.2b and plots it into `build/conduction_angle.png`. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it. The devices of Q1 and of Q2 in the netlist and the entries of the terminal file must pair one to one, numbered from 0 along each transistor, and the devices of a transistor must share their nets. Any other netlist or file is refused, which catches a netlist and a terminal file from different builds.
 
 The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
+
+`pa_tran` and `pa_settle` are sign-off benches that signoff runs as commands (`benches/pa_tran.py` and `benches/pa_tran.py settle`) once for each corner, carrier and mismatch sample, on the extracted core with ideal bias sources at VT and VB2 (`doc/pa_tran.md`). `pa_tran` first runs `benches/pa_tran_sweep.sp`, a drive staircase at T/100, and interpolates the drives that give +9.45 and +10 dBm of output. It then runs `benches/pa_tran.sp` once for every drive level (-20 and -15 dBm, the two drives found, 0 dBm and +8 dBm available) at T/200 and at T/400, half as many at once as the run may use cores and at most four. A level counts only when VT, VB1 and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between two 10-period windows three times 7 ns apart, and a level that does not settle, a failed run or a garbled table ends the command with exit 1. It prints every figure of the specification held by the time-step rule, with both steps, f* and the correction. A mismatch sample runs the +9.45 dBm level and rated drive at T/200 only and carries the step difference of the typical corner and 2.44 GHz from `benches/pa_tran_steps.json`, which `python benches/pa_tran.py record FILE` writes from a typical run's `pa_tran.json`, and the rows `carried_pout` and `carried_pae` hold how far that file has drifted from the design. `pa_settle` switches full drive on from rest and prints the slowest time constant of VB1, the VPA current and the base currents (`tau_slow_ns`), which the row `settle_tau` holds to the 7 ns that the windows are set for. `python tools/pa_datasheet.py` writes `doc/pa_core.md` from a signoff run folder (`--run`, default `build/signoff/pa`).
+
+`benches/pa_tran.py` writes `pa_tran.json` in each run folder of a corner and carrier, with the held DC and RMS current of every device terminal, of each transistor's terminals and of RT at full drive (`currents_full`). `python tools/pa_tran_currents.py FOLDER` reads every run folder under FOLDER, leaves out the mismatch samples (`_sample_N`), and writes the greatest DC current (by magnitude, with its sign) and the greatest RMS current of each name, with the corner and carrier of each, into `views/pa_core.currents.json`, which `make current` reads. FOLDER is `build/signoff/pa.sim.pa_tran/spec/pa_tran` after `signoff sim signoff/pa.toml pa_tran`, and `build/signoff/pa/spec/pa_tran` after a full run. The script fails, and writes nothing, when FOLDER holds no run folder, when a run's `pa_tran.json` is missing, garbled or has no `currents_full`, and when the runs do not name the same terminals.
 
 The rest run outside CI and write their figures to the notes in `doc/`, which name each run.
 
@@ -121,4 +127,4 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 232 s for 1254 tests (one of them an expected failure, a listed miss) in `.ci/run` on a clean clone on an 8-core machine (2026-12-23, commit 3d70f3c), where the whole `.ci/run` took 625 s.
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), the collector of pa_tran's currents (on hand-made run folders, and on broken ones) and the current check at those currents (one terminal just past and just under what a drawn level holds, and broken currents files), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 232 s for 1254 tests (one of them an expected failure, a listed miss) in `.ci/run` on a clean clone on an 8-core machine (2026-12-23, commit 3d70f3c), where the whole `.ci/run` took 625 s.
