@@ -155,16 +155,6 @@ def deck_text(angle):
     return text
 
 
-def log_number(log, label, path):
-    found = re.findall(rf"^{label} = (\S+)\s*$", log, flags=re.M)
-    if len(found) != 1:
-        raise PostError(f"{path}: {len(found)} lines '{label} = ', one is needed")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise PostError(f"{path}: {label} {found[0]!r} is not a number") from None
-
-
 def simulate(angle, build):
     folder = run_folder(build, angle)
     if folder.exists():
@@ -188,7 +178,7 @@ def simulate(angle, build):
     if failure:
         raise PostError(f"{log_path}: {failure}")
 
-    timepoints = log_number(result.stdout, "Transient timepoints", log_path)
+    timepoints = ngspice.printed(result.stdout, "Transient timepoints", PostError, log_path)
     if timepoints > TIMEPOINT_LIMIT:
         raise PostError(f"{log_path}: {timepoints:.0f} time points, more than the limit of {TIMEPOINT_LIMIT}")
     figures = measure(folder / TABLE)
@@ -197,7 +187,7 @@ def simulate(angle, build):
     if abs(figures["requested_deg"] - angle) > 1e-9 * angle:
         raise PostError(f"{folder / TABLE}: the angle column holds {figures['requested_deg']:.12g} degrees, "
                         f"not {angle:g}")
-    return figures, log_number(result.stdout, "Transient analysis time", log_path)
+    return figures, ngspice.printed(result.stdout, "Transient analysis time", PostError, log_path)
 
 
 def simulate_all(angles, build):

@@ -23,12 +23,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akelay.analysis import pa_tran as pt  # noqa: E402
 from akelay.analysis import spectrum  # noqa: E402
-from akelay.analysis.ngspice import log_failure  # noqa: E402
+from akelay.analysis.ngspice import log_failure, printed  # noqa: E402
 
 DECK = ROOT / "benches" / "pa_tran.sp"
 SWEEP = ROOT / "benches" / "pa_tran_sweep.sp"
@@ -67,6 +69,20 @@ def levels(sample):
     return [Level("low1", -20.0, 25), Level("low2", -15.0, 25),
             Level("p95", None, 25, RATED_OUTPUT_DBM - AIM_BELOW_DB), Level("p10", None, 35, TEN_DBM),
             Level("rated", RATED_DBM, 60), Level("full", FULL_DBM, 70)]
+
+
+def peak_level(points, chosen):
+    """A level at the sweep's greatest output, where the sweep reaches +9.5 dBm but none of the chosen levels
+    is expected to, so that PAE at +9.5 dBm has a level on each side. None where it is not needed."""
+    drives = [pin for pin, _ in sorted(points)]
+    outputs = [pout for _, pout in sorted(points)]
+    best = max(range(len(points)), key=lambda index: outputs[index])
+    if outputs[best] < RATED_OUTPUT_DBM:
+        return None
+    expected = [float(np.interp(level.pavail_dbm, drives, outputs)) for level in chosen]
+    if any(value >= RATED_OUTPUT_DBM for value in expected):
+        return None
+    return Level("peak", drives[best], 35)
 
 
 def settle_periods(frequency):
@@ -119,18 +135,8 @@ def run_ngspice(folder):
     return text
 
 
-def echoed(log, name, folder):
-    values = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
-    if len(values) != 1:
-        raise BenchError(f"{folder.name}: the log prints {name} {len(values)} times")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"{folder.name}: {name} = {values[0]} is not a number") from None
-
-
 def check_rest(log, folder):
-    iq1, mid = echoed(log, "rest_iq1_ma", folder), echoed(log, "rest_mid_v", folder)
+    iq1, mid = printed(log, "rest_iq1_ma", BenchError, folder.name), printed(log, "rest_mid_v", BenchError, folder.name)
     if abs(iq1 / 5.67 - 1) > 1e-4 or abs(mid - 0.618526) > 1e-4:
         raise BenchError(f"{folder.name}: the bias search ended at Q1 {iq1:.6g} mA and MID {mid:.6g} V, not at "
                          "5.67 mA and 0.618526 V")
@@ -257,6 +263,11 @@ def main_run():
                 print(f"level {level.name}: no drive of the sweep reaches {level.aim:g} dBm of output, so it is not run")
                 continue
         chosen.append(level)
+    peak = peak_level(points, chosen)
+    if peak is not None:
+        print(f"level peak: the sweep reaches {RATED_OUTPUT_DBM:g} dBm only between the other levels, so a level at its "
+              f"greatest output ({peak.pavail_dbm:g} dBm available) is run too")
+        chosen.append(peak)
 
     steps_run = SAMPLE_STEPS if sample else STEPS
     work = [(level, steps, out, header, cells, frequency, terminals, devices, vpa, vdd33)

@@ -38,9 +38,12 @@ Findings
      - Keep four instances of Nx 4 and take le = 5 um (11.0 to 11.4 dBm at
        -40 C on the schematic). The network, replica ratio, S11 and straps are
        redone for it.
-     - In place: ``pa_core`` draws Q1 and Q2 with le = 5 um. Not built yet:
-       ``pa_tran`` at bs at the three carriers on the extracted core (pending
-       row ``pa:spec:pout``), and the slow-cold and 0 C crossings outside CI.
+     - Met. ``pa_core`` draws Q1 and Q2 with le = 5 um, and ``pa_tran``
+       gives 10.71 to 11.09 dBm at bs and rated drive at the three carriers
+       on the extracted core, and PAE 26.45 % at worst at +9.5 dBm
+       (``doc/pa_tran.md``). Run by hand at 2.44 GHz, the slow-cold crossing
+       gives 10.18 dBm and the 0 C crossing 11.16 dBm. The other carriers
+       at the crossings were not run (``unbuilt:corners:crossings``).
    * - R2
      - blocker
      - CIN = 5 pF (-j13 ohm) and C1 = 20 pF (-j3.3 ohm) sit in series with RT.
@@ -70,9 +73,10 @@ Findings
        ``mu_min`` is 1.0094 at worst (ws, at 0.2 GHz) with ideal bench
        sources at VT and VB2, and 1.0086 with VB2 behind 12.5 ohm in the
        sweep. C2 has no series resistor, because the sweep showed that one
-       lowers mu at high frequency (``doc/pa_sp.md``). Not built yet: the
-       run with the bias generator inside (pending row
-       ``unbuilt:block:pa_core``).
+       lowers mu at high frequency (``doc/pa_sp.md``). ``pa_tran`` prints
+       Q2's base current at full drive (7.52 mA held at worst, ws,
+       2.402 GHz). Not built yet: the run with the bias generator inside
+       (pending row ``unbuilt:block:pa_core``).
    * - R4
      - blocker
      - The VB1 replica loop (replica collector, follower, C1 on VB1) has about
@@ -115,8 +119,13 @@ Findings
        settle within 0.5 %, and the spectrum is taken there. A step that does
        not settle fails the run. Case 1 of the second review tightens this
        rule.
-     - Not built yet. A post-script test with a drifting bias that must
-       fail, and one comparison of 60-period and settled figures at typ.
+     - Built with the rule of case 1 below. Every level is its own
+       transient, run until two windows three slow time constants apart
+       agree, and a level that does not settle fails the run.
+       ``tests/test_pa_tran.py`` holds a VB1, VT and VB2 drift just past
+       0.1 mV and a VPA drift just past 0.5 % that must fail. With ideal
+       bias, the +9.5 dBm level at typ reads 9.4707 dBm over periods 50 to
+       60 and 9.4719 dBm settled (``doc/pa_tran.md``).
    * - R7
      - major
      - At full drive Q1 draws 24 to 29 mA DC against 20 mA of ICMAX for
@@ -134,9 +143,13 @@ Findings
        full-drive currents of ``doc/pa_currents.md``. pytest checks strap sizing at and just past
        each limit (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
        15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per
-       TopVia1, 10 mA per TopVia2). Not built yet:
-       the strap check fed with the ``pa_tran`` currents, and the stretch
-       row ``ic_full``, which signoff prints without gating.
+       TopVia1, 10 mA per TopVia2). ``make current`` holds every drawn level
+       to 1.25 times the held full-drive DC currents of ``pa_tran``
+       (``views/pa_core.currents.json``), and ``tests/test_check_cli.py``
+       sets one terminal just past and just under what a level holds. At
+       those currents only the collector fingers of Q1 and the base fingers
+       of Q2 fail, both listed. The stretch row ``ic_full`` prints 85.1 to
+       101.9 % (``doc/pa_tran.md``).
    * - R8
      - minor
      - The model's current does not scale with emitter area. A 1:40 replica
@@ -158,14 +171,18 @@ Findings
      - ``idd33_ma`` is 0.896 mA at typ and 0.981 mA at worst (bs), held to
        2 mA at every corner by the spec row of our own ``idd33_budget`` (B3
        below), and Q2's base current comes from VPA. ``doc/bias_gen.md`` puts it beside
-       the PAE budget. ``pae`` itself waits for ``pa_tran`` (pending row
-       ``pa:spec:pae``).
+       the PAE budget. ``pa_tran`` charges VDD33 the 2 mA budget at each
+       corner's VDD33, and ``pae`` is met at every corner and carrier
+       (26.45 % at worst, bs, 2.402 GHz).
    * - R10
      - minor
      - Where no drive reaches +9.5 dBm, a post script that falls back to the
        highest drive would let ``pae`` pass for the wrong reason.
      - No ``pae_pct`` is printed then, so the row fails.
-     - Not built yet. A post-script test whose Pout peaks at 9.4 dBm.
+     - Built. ``tests/test_pa_tran.py`` runs a Pout curve that peaks at
+       9.4 dBm through the drive search and the figure table, and no
+       ``pae_pct`` comes out. The fault ``q1_one_instance`` shows it on the
+       core: its sweep reaches neither +9.45 nor +10 dBm.
    * - R11
      - minor
      - With self-heating on, an AC loop gain of the replica has an inverted
@@ -187,10 +204,10 @@ Findings
      - The time per period of the first extracted transient is recorded, and
        the number of drive steps is sized so that ``make test`` ends within
        60 minutes on 2 cores.
-     - In part. A 60-period transient of the RC-extracted ``pa_core`` at
-       2.44 GHz is timed, and its seconds per period are recorded in
-       ``doc/``. Not built yet: ``pa_tran`` and the sizing of its drive
-       steps.
+     - Built. ``doc/pa_tran.md`` records the time of one ``pa_tran`` run on
+       one core and the time of ``.ci/run`` on a clean clone held to 2
+       cores, with every ``pa_tran`` run, sample and the ``q1_one_instance``
+       re-run of ``spec:pout`` in it.
 
 Second review
 -------------
@@ -222,7 +239,10 @@ goes into the reason of the pending row that will carry it.
        time constants apart, measured in one long run per corner. VT is
        watched too, and VT and VB1 may change by at most 0.1 mV.
      - ``pa:spec:pout``, ``pa:spec:pae``
-     - Not built yet.
+     - Built. The windows start 52 periods apart, three times 7 ns, and
+       ``pa_settle`` measures the slowest time constant at every corner
+       (6.76 ns at typ, Q2's base current), held to 7 ns by the row of our
+       own ``settle_tau``. VT, VB1 and VB2 must stay within 0.1 mV.
    * - 2
      - The overshoot percentage of ``vb2_step`` and ``vb1_step`` has no
        defined base. Against the settled change a well-damped loop reads
@@ -434,8 +454,8 @@ layout and the reuse tests, and get their rows when those land.
      - ``doc/hbt_time_step.md`` (runs of 2026-12-23 on the extraction
        711b9a078a18), ``benches/npn_step_constant.sp``,
        ``benches/pa_time_step.sp``, ``tools/hbt_time_step.py`` and
-       ``tests/test_hbt_time_step.py``. ``pa_tran`` will apply the rule
-       (pending row ``pa:spec:pout`` and the other large-signal rows).
+       ``tests/test_hbt_time_step.py``. ``pa_tran`` applies the rule to
+       every figure and prints both steps, f* and the correction.
    * - P1
      - blocker
      - The worse of two time steps is no bound. Pout at ws and 0 dBm reads
@@ -455,6 +475,21 @@ layout and the reuse tests, and get their rows when those land.
        ``doc/hbt_time_step.md``. The diagnostic card does not saturate Q2,
        so no run shows directly that T/200 resolves the waveform with the
        kit's card. That premise is stated in the note.
+   * - P2
+     - major
+     - With the finer step at four times the cost and three slow time
+       constants of settling (thermal 6.8 ns, a follower behind C1 about
+       25 ns), ``pa_tran`` alone would take 26 to 106 minutes on 2 cores at
+       T/200 to T/800.
+     - Base step T/200 and second step T/400. The slowest settling time
+       constant is measured once per corner and held to a budget, and the
+       bias design keeps it short.
+     - ``pa_settle`` and the row of our own ``settle_tau`` (7 ns; 6.76 ns at
+       typ). The levels run with the KLU solver, which gave the same figures
+       as the default one to 1e-6 in half to a third of the time. The time
+       of ``.ci/run`` on 2 cores is in ``doc/pa_tran.md``. The follower
+       behind C1 belongs to the bias generator, which is not in the core
+       yet (``unbuilt:block:pa_core``).
    * - T2
      - major
      - A pin file whose terminal current is -100, 0 or true passes the

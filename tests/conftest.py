@@ -72,3 +72,13 @@ def small_cell_stem(tmp_path):
 def put_case(case, destination):
     shutil.copyfile(CASES / case, destination)
     return destination
+
+
+# PA CORE
+# Built once for the run, for the tests that check its current paths
+@pytest.fixture(scope="session")
+def core(tmp_path_factory):
+    stem = tmp_path_factory.mktemp("core") / "pa_core"
+    built = akelay_cli("block", "pa_core", "--out", stem)
+    assert built.returncode == 0, built.stderr
+    return stem

@@ -328,14 +328,6 @@ def test_filed_items_open_their_group_only_when_every_failing_level_is_filed(fil
     assert line.endswith(status) and f" {label}, " in line, line
 
 
-@pytest.fixture(scope="module")
-def core(tmp_path_factory):
-    stem = tmp_path_factory.mktemp("core") / "pa_core"
-    built = akelay_cli("block", "pa_core", "--out", stem)
-    assert built.returncode == 0, built.stderr
-    return stem
-
-
 def test_core_base_path_opens_on_q2_filed_items(core):
     run = akelay_cli("check", "current", core, "--pending", ROOT / "signoff" / "pending")
     assert run.returncode == 0, run.stdout + run.stderr

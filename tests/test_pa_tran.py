@@ -541,3 +541,28 @@ def test_bad_waveform_file_refused(tmp_path, text):
         path.write_text(text)
     with pytest.raises(SpectrumError):
         read_table(path)
+
+
+# PEAK LEVEL
+def peaking_sweep(top_dbm):
+    return [(pin, min(top_dbm, pin + 20.0) - 0.1 * max(0.0, pin + 9.0)) for pin in range(-18, 2)]
+
+
+def test_peak_level_where_no_level_reaches_the_rated_output(bench):
+    pa_tran = bench
+    points = peaking_sweep(9.7)
+    chosen = [pa_tran.Level("p95", -10.55, 25), pa_tran.Level("rated", 0.0, 60)]
+    peak = pa_tran.peak_level(points, chosen)
+    assert peak.name == "peak" and peak.pavail_dbm == max(points, key=lambda point: point[1])[0]
+
+
+def test_no_peak_level_where_a_level_reaches_the_rated_output(bench):
+    pa_tran = bench
+    points = peaking_sweep(11.0)
+    chosen = [pa_tran.Level("p95", -10.55, 25), pa_tran.Level("rated", 0.0, 60)]
+    assert pa_tran.peak_level(points, chosen) is None
+
+
+def test_no_peak_level_below_the_rated_output(bench):
+    pa_tran = bench
+    assert pa_tran.peak_level(peaking_sweep(9.4), [pa_tran.Level("rated", 0.0, 60)]) is None

@@ -130,14 +130,6 @@ def test_missing_top_folder_fails(tmp_path):
 
 
 # CHECK AT THE SIMULATED CURRENTS
-@pytest.fixture(scope="module")
-def core(tmp_path_factory):
-    stem = tmp_path_factory.mktemp("core") / "pa_core"
-    built = akelay_cli("block", "pa_core", "--out", stem)
-    assert built.returncode == 0, built.stderr
-    return stem
-
-
 def rewritten(data, path):
     """DATA written as the collector writes it, the generator on the first line."""
     rest = {key: value for key, value in data.items() if key != "generator"}

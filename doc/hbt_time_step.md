@@ -171,7 +171,7 @@ The least vCE and the greatest base-collector voltage over a period, at T/200 an
 
 The PA specification holds the peak vCE of Q1 to 1.5 V and the peak vCB of Q2 to 5.0 V, both at full drive (+8 dBm available). Held by the rule, the run of 22:37 UTC (last table of the next section) gives 1.040, 1.090 and 1.030 V for Q1 and 3.347, 3.738 and 3.273 V for Q2 at typ, ws and bs. Both transistors therefore stay under their rows at every corner, with the least margin at ws (0.41 V for Q1, 1.26 V for Q2). At rated drive the held peaks are lower, 0.963 V and 3.319 V at most.
 
-Note that these are bench figures, with ideal bias and 80 periods from the quiescent point at 2.44 GHz. The rows are held on pa_tran's settled figures, which this study does not give.
+Note that these are bench figures, with ideal bias and 80 periods from the quiescent point at 2.44 GHz. The rows are held on the settled figures of pa_tran, which this study does not give (doc/pa_tran.md).
 
 ## The rule on the extracted core
 
