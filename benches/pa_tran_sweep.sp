@@ -43,7 +43,7 @@ set num_threads=1
 * BIAS SEARCH, as in benches/pa_tran.sp
 set vt_set = 0.78
 set vb2_set = 1.4
-repeat 12
+repeat 30
   alter VT dc = $vt_set
   alter VB2 dc = $vb2_set
   op

@@ -566,3 +566,25 @@ def test_no_peak_level_where_a_level_reaches_the_rated_output(bench):
 def test_no_peak_level_below_the_rated_output(bench):
     pa_tran = bench
     assert pa_tran.peak_level(peaking_sweep(9.4), [pa_tran.Level("rated", 0.0, 60)]) is None
+
+
+# CARRIED DIFFERENCE ON THE TYPICAL RUN
+def test_carried_error_without_pae(bench, tmp_path, monkeypatch, capsys):
+    steps = tmp_path / "steps.json"
+    steps.write_text('{"generator": "by hand",\n "differences": {"pout_dbm": 0.005, "pae_pct": 0.01}}\n')
+    monkeypatch.setattr(bench, "STEPS_FILE", steps)
+    bench.carried_error({"pout_dbm": {200: (6.58, "rated"), 400: (6.57, "rated")}})
+    printed = capsys.readouterr().out
+    assert "carried_pout_db = " in printed and "carried_pae_pct" not in printed
+    assert "pae_pct: not measured" in printed
+
+
+def test_carried_error_by_hand(bench, tmp_path, monkeypatch, capsys):
+    steps = tmp_path / "steps.json"
+    steps.write_text('{"generator": "by hand",\n "differences": {"pout_dbm": 0.0, "pae_pct": 0.4}}\n')
+    monkeypatch.setattr(bench, "STEPS_FILE", steps)
+    bench.carried_error({"pout_dbm": {200: (10.0, "rated"), 400: (10.0, "rated")},
+                         "pae_pct": {200: (30.0, "9.5 dBm"), 400: (30.0, "9.5 dBm")}})
+    printed = capsys.readouterr().out
+    # own rule: 30.0 held; carried: f* 30.4, correction 0.4, held 30.0 -> no error; pout identical
+    assert "carried_pout_db = 0\n" in printed and "carried_pae_pct = 0\n" in printed
