@@ -182,6 +182,7 @@ def run_level(job):
         ours = [spectrum.harmonic(time, pt.column(columns, "v(out)"), frequency, n, time[-1] - 1 / frequency, time[-1])
                 for n in (1, 2, 3)]
         fourier = pt.compare_fourier(ours, pt.parse_fourier(log, "v(out)"))
+        pt.check_ammeters(figures)
     except (spectrum.SpectrumError, pt.PaTranError) as error:
         raise BenchError(f"{folder.name}: {error}") from None
     figures.update(settle)
@@ -216,7 +217,9 @@ def worst_harmonic(results, steps, name):
 
 
 def figures_at_steps(results, steps_run):
-    """Each figure at each step: {name: {steps: (value, where)}}."""
+    """Each figure at each step: {name: {steps: (value, where)}}. A figure is left out at a step where a level
+    that it reads has not settled: Pout reads rated drive, PAE every level, the harmonics every level up to
+    rated drive and the full-drive figures full drive."""
     table = {}
 
     def put(name, steps, value, where):
@@ -224,18 +227,20 @@ def figures_at_steps(results, steps_run):
 
     for steps in steps_run:
         levels_run = by_level(results, steps)
-        if "rated" in levels_run:
-            put("pout_dbm", steps, levels_run["rated"]["pout_dbm"], "rated")
         rows = per_step(results, steps)
-        for target, name in ((RATED_OUTPUT_DBM, "pae_pct"), (TEN_DBM, "pae_10dbm_pct")):
-            value = pt.at_output(rows, target, "pae_pct") if rows else None
-            if value is not None:
-                put(name, steps, value, f"{target:g} dBm")
-        if "low1" in levels_run:
+        if "rated" in levels_run and levels_run["rated"]["settled"]:
+            put("pout_dbm", steps, levels_run["rated"]["pout_dbm"], "rated")
+        if rows and all(row["settled"] for row in rows):
+            for target, name in ((RATED_OUTPUT_DBM, "pae_pct"), (TEN_DBM, "pae_10dbm_pct")):
+                value = pt.at_output(rows, target, "pae_pct")
+                if value is not None:
+                    put(name, steps, value, f"{target:g} dBm")
+        low = [row for row in rows if row["pavail_dbm"] <= RATED_DBM + 1e-9]
+        if "low1" in levels_run and all(row["settled"] for row in low):
             for name in ("h2_dbc", "h3_dbc"):
                 value, where = worst_harmonic(results, steps, name)
                 put(name, steps, value, where)
-        if "full" in levels_run:
+        if "full" in levels_run and levels_run["full"]["settled"]:
             full = levels_run["full"]
             put("vcb_q2_peak_v", steps, full["vcb_q2_peak_v"], full["vcb_q2_peak_at"])
             put("vce_q1_peak_v", steps, full["vce_q1_peak_v"], full["vce_q1_peak_at"])
@@ -282,10 +287,12 @@ def main_run():
     if failures:
         raise BenchError("; ".join(failures))
 
+    # A level that has not settled gives no figure, so the rows that read it fail as not measured
     report(results, steps_run, corner, frequency, vdd33, sample)
     unsettled = [f"{r['level']} at T/{r['steps']}" for r in results if not r["settled"]]
     if unsettled:
-        raise BenchError("not settled: " + ", ".join(unsettled))
+        print("pa_tran: not settled, so the figures that read these levels are left out: " + ", ".join(unsettled),
+              file=sys.stderr)
     return 0
 
 
@@ -307,6 +314,9 @@ def report(results, steps_run, corner, frequency, vdd33, sample):
     if sample:
         carried = json.loads(STEPS_FILE.read_text())["differences"]
     for name, at_steps in sorted(table.items()):
+        if 200 not in at_steps:
+            print(f"{name}: no figure at T/200, so it is left out")
+            continue
         coarse, where = at_steps[200]
         if sample:
             if name not in SAMPLE_FIGURES:
@@ -318,7 +328,8 @@ def report(results, steps_run, corner, frequency, vdd33, sample):
                   f"f* {rule.estimate:.6g}, correction {rule.correction:.6g}, held {rule.held:.6g}")
         else:
             if 400 not in at_steps:
-                raise BenchError(f"{name} has no T/400 figure")
+                print(f"{name}: no figure at T/400, so it is left out")
+                continue
             fine = at_steps[400][0]
             rule = pt.held(name, coarse, fine)
             print(f"{name}: T/200 {coarse:.6g}, T/400 {fine:.6g} at {where}, f* {rule.estimate:.6g}, "
@@ -328,7 +339,8 @@ def report(results, steps_run, corner, frequency, vdd33, sample):
         print(f"{name} = {rule.held:.6g}")
     if corner == "typ" and not sample and abs(frequency / 2.44e9 - 1) < 1e-9:
         carried_error(table)
-    if not sample and "full" in by_level(results, 200):
+    if not sample and all(level.get("full", {}).get("settled") for level in
+                          (by_level(results, steps) for steps in steps_run)):
         write_currents(results, summary)
     (Path(os.environ["SIGNOFF_DIR"]) / "pa_tran.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
 

@@ -250,8 +250,9 @@ FULL = {"vce_q1_peak_v": 3.21, "vce_q1_peak_at": "Q1.2", "vcb_q2_peak_v": 4.05, 
         "ic_full_pct": 61.0}
 
 
-def level(name, pavail, pout, pae, h2, h3, steps=200, **more):
-    return dict(level=name, pavail_dbm=pavail, pout_dbm=pout, pae_pct=pae, h2_dbc=h2, h3_dbc=h3, steps=steps, **more)
+def level(name, pavail, pout, pae, h2, h3, steps=200, settled=True, **more):
+    return dict(level=name, pavail_dbm=pavail, pout_dbm=pout, pae_pct=pae, h2_dbc=h2, h3_dbc=h3, steps=steps,
+                settled=settled, **more)
 
 
 def run_levels(low2=(-42.0, -44.0), rated=(-38.0, -48.0)):
@@ -588,3 +589,52 @@ def test_carried_error_by_hand(bench, tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     # own rule: 30.0 held; carried: f* 30.4, correction 0.4, held 30.0 -> no error; pout identical
     assert "carried_pout_db = 0\n" in printed and "carried_pae_pct = 0\n" in printed
+
+
+# AMMETERS
+def ammeter_figures(collector=37.91, base1=1.2587, base2=2.7443):
+    return {"currents": {"Q2/C": (collector, 48.5), "Q1/B": (base1, 13.6), "Q2/B": (base2, 32.8)},
+            "ivpa_ma": 37.91, "ivt_ma": 1.2587, "ib2_ma": 2.7443}
+
+
+def test_ammeters_that_agree():
+    assert pt.check_ammeters(ammeter_figures())["Q2/C"] == 0
+
+
+@pytest.mark.parametrize("edit", [{"collector": 37.91 * 1.006}, {"collector": 37.91 * 0.994},
+                                  {"base1": 1.2587 * 1.006}, {"base2": 2.7443 * 2}])
+def test_ammeters_that_part(edit):
+    with pytest.raises(PaTranError):
+        pt.check_ammeters(ammeter_figures(**edit))
+
+
+def test_ammeters_just_inside():
+    assert pt.check_ammeters(ammeter_figures(collector=37.91 * 1.004, base1=1.2587 * 1.004))
+
+
+def test_ammeters_without_a_source():
+    figures = ammeter_figures()
+    del figures["ib2_ma"]
+    with pytest.raises(PaTranError):
+        pt.check_ammeters(figures)
+
+
+# UNSETTLED LEVELS
+def test_unsettled_level_leaves_out_what_reads_it(bench):
+    levels = run_levels()
+    names = set(bench.figures_at_steps(levels, (200,)))
+    assert {"pout_dbm", "pae_pct", "h2_dbc", "h3_dbc"} <= names
+    for row in levels:
+        if row["level"] == "low2":
+            row["settled"] = False
+    table = bench.figures_at_steps(levels, (200,))
+    assert "pout_dbm" in table
+    assert not {"pae_pct", "pae_10dbm_pct", "h2_dbc", "h3_dbc"} & set(table)
+
+
+def test_unsettled_rated_level_gives_no_pout(bench):
+    levels = run_levels()
+    for row in levels:
+        if row["level"] == "rated":
+            row["settled"] = False
+    assert "pout_dbm" not in bench.figures_at_steps(levels, (200,))

@@ -495,3 +495,26 @@ def compare_fourier(ours, theirs):
         if max(mine, its) > FOURIER_FLOOR_DBC and abs(mine - its) > FOURIER_HARMONIC_DB:
             raise PaTranError(f"our H{n} {mine:.2f} dBc and ngspice's {its:.2f} dBc differ by {mine - its:.2f} dB")
     return differences
+
+
+# AMMETERS AGAINST THE SOURCES
+AMMETER_PCT = 0.5
+AMMETER_FLOOR_MA = 1e-3
+
+
+def check_ammeters(figures):
+    """The terminal ammeters against the bench's sources over the same window: Q2's collectors take what VPA
+    delivers (RD and the snubber carry no DC), Q1's bases what VT delivers and Q2's bases what VB2 delivers.
+    Returns the differences in mA and raises PaTranError where one exceeds AMMETER_PCT of the source's
+    current or AMMETER_FLOOR_MA."""
+    currents = figures["currents"]
+    differences = {}
+    for terminal, source in (("Q2/C", "ivpa_ma"), ("Q1/B", "ivt_ma"), ("Q2/B", "ib2_ma")):
+        if terminal not in currents or source not in figures:
+            raise PaTranError(f"no {terminal} or {source} to compare")
+        ours, theirs = currents[terminal][0], figures[source]
+        differences[terminal] = ours - theirs
+        if abs(ours - theirs) > max(AMMETER_PCT / 100 * abs(theirs), AMMETER_FLOOR_MA):
+            raise PaTranError(f"the terminal ammeters give {ours:.6g} mA for {terminal}, and the source "
+                              f"{source[:-3]} delivers {theirs:.6g} mA")
+    return differences

@@ -20,9 +20,9 @@ Each figure is printed with both steps, f* = 2 f(T/200) - f(T/400), the correcti
 
 ## Settling
 
-A level runs a warm-up of 25 to 70 periods (25 for low1, low2 and p95, 35 for p10, 60 for rated and 70 for full), then two 10-period windows whose starts lie 52 periods apart, three times 7 ns at 2.44 GHz. It counts only when the means of VT, VB1 (the net B1) and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between the windows (second review, case 1). Otherwise the command exits 1 and the run gives no figures. The spectrum of the last window gives every figure. VT and VB2 are ideal sources here, so they cannot move until the bias generator is in the core. VB1 moves with Q1's base current through RT.
+A level runs a warm-up of 25 to 70 periods (25 for low1, low2 and p95, 35 for p10, 60 for rated and 70 for full), then two 10-period windows whose starts lie 59 periods apart, three times 8 ns at 2.44 GHz (58 at 2.402 GHz, 60 at 2.48 GHz). It counts only when the means of VT, VB1 (the net B1) and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between the windows (second review, case 1). Otherwise no figure that reads the level is printed (Pout reads rated drive, PAE every level, H2 and H3 every level up to rated drive, and the full-drive figures full drive), so those rows fail as not measured, and the command names the level on stderr. A failed simulation or a garbled table ends the command with exit 1. The spectrum of the last window gives every figure. VT and VB2 are ideal sources here, so they cannot move until the bias generator is in the core. VB1 moves with Q1's base current through RT.
 
-The 7 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 7 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns.
+The 8 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 8 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns.
 
 Run: `signoff sim signoff/pa.toml pa_settle` on 2026-12-24 at 00:21 UTC, on the extraction 974b74caca82.
 
@@ -56,7 +56,7 @@ Every binding row is met: Pout at least 10.71 dBm against 9.5, PAE at least 26.4
 
 The eight mismatch samples at typ and 2.44 GHz run p95 and rated at T/200 alone. Each carries the difference f(T/200) - f(T/400) of the typical run at 2.44 GHz, committed in `benches/pa_tran_steps.json` (`python benches/pa_tran.py record FILE`). Their PAE at +9.5 dBm is interpolated between p95 and rated, which reads low because PAE peaks between them. In the same run they gave Pout 11.306 to 11.480 dBm and PAE 28.46 to 28.84 %. Our own rows `carried_pout` (0.01 dB) and `carried_pae` (0.1 %) hold how far the committed difference lands from the typical run's own T/400 figure, so the file must be recorded again when the design moves. Both read 0 in this run.
 
-Each level also runs ngspice's `fourier` on the load voltage, and the command compares its last period with our own harmonics of the same period. A fundamental more than 0.5 % apart, or an H2 or H3 above -80 dBc more than 1.5 dB apart, fails the run. No run failed on it.
+Each level also holds its terminal ammeters to the bench's sources over the same window: the DC currents of Q2's collectors add up to what VPA delivers (RD and the snubber carry no DC), Q1's bases to what VT delivers and Q2's bases to what VB2 delivers, within 0.5 % or 1 uA. At typ, 2.44 GHz and full drive at T/200 these were 37.90980 mA against 37.90981 mA, 1.258718 against 1.258711 mA and 2.744299 against 2.744298 mA. The peaks agree with the time-step study, whose bench is the same with 80 periods from rest: vCE of Q1 1.02965 V and vCB of Q2 3.33885 V at typ, full drive and T/200, against 1.0296 and 3.3387 V there. Each level also runs ngspice's `fourier` on the load voltage, and the command compares its last period with our own harmonics of the same period. A fundamental more than 0.5 % apart, or an H2 or H3 above -80 dBc more than 1.5 dB apart, fails the run. No run failed on it.
 
 ## Currents at full drive
 
