@@ -36,7 +36,7 @@ DECK = ROOT / "benches" / "pa_tran.sp"
 SWEEP = ROOT / "benches" / "pa_tran_sweep.sp"
 NETWORK = ROOT / "benches" / "pa_network.inc"
 STEPS_FILE = ROOT / "benches" / "pa_tran_steps.json"
-KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT_INIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"  # under $PDK_ROOT
 
 STEPS = (200, 400)       # T/200 and T/400, the rule of doc/hbt_time_step.md
 SAMPLE_STEPS = (200,)    # mismatch samples run at the base step and carry the typical corner's difference
@@ -105,7 +105,10 @@ def prepare(folder, text, header, cells):
             link.unlink()
         link.symlink_to(Path(target).resolve())
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(KIT_INIT.read_text())
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so ngspice would run without "
+                             "the kit's init")
+        (folder / ".spiceinit").write_text((Path(os.environ["PDK_ROOT"]) / KIT_INIT).read_text())
     (folder / "deck.sp").write_text(text)
 
 
@@ -158,7 +161,8 @@ def sweep(out, header, cells, frequency):
         fundamental = spectrum.harmonic(time, pt.column(columns, "v(out)"), frequency, 1, start, stop)
         if not fundamental > 0:
             raise BenchError(f"sweep: no output at step {k}")
-        points.append((SWEEP_FIRST_DBM + k * SWEEP_STEP_DB, 10 * math.log10(1e3 * fundamental ** 2 / (2 * pt.LOAD_OHM))))
+        pout_mw = 1e3 * fundamental ** 2 / (2 * pt.LOAD_OHM)
+        points.append((SWEEP_FIRST_DBM + k * SWEEP_STEP_DB, 10 * math.log10(pout_mw)))
     return points
 
 
@@ -265,13 +269,14 @@ def main_run():
             except pt.PaTranError as error:
                 raise BenchError(f"sweep: {error}") from None
             if level.pavail_dbm is None:
-                print(f"level {level.name}: no drive of the sweep reaches {level.aim:g} dBm of output, so it is not run")
+                print(f"level {level.name}: no drive of the sweep reaches {level.aim:g} dBm of output, "
+                      "so it is not run")
                 continue
         chosen.append(level)
     peak = peak_level(points, chosen)
     if peak is not None:
-        print(f"level peak: the sweep reaches {RATED_OUTPUT_DBM:g} dBm only between the other levels, so a level at its "
-              f"greatest output ({peak.pavail_dbm:g} dBm available) is run too")
+        print(f"level peak: the sweep reaches {RATED_OUTPUT_DBM:g} dBm only between the other levels, so a level "
+              f"at its greatest output ({peak.pavail_dbm:g} dBm available) is run too")
         chosen.append(peak)
 
     steps_run = SAMPLE_STEPS if sample else STEPS
@@ -368,7 +373,9 @@ def write_currents(results, summary):
     coarse, fine = by_level(results, 200)["full"]["currents"], by_level(results, 400)["full"]["currents"]
     held = {}
     for key in sorted(coarse):
-        dc = pt.hold(coarse[key][0], fine[key][0], "max") if coarse[key][0] >= 0 else pt.hold(coarse[key][0], fine[key][0], "min")
+        # a negative DC current is held away from zero too
+        sense = "max" if coarse[key][0] >= 0 else "min"
+        dc = pt.hold(coarse[key][0], fine[key][0], sense)
         rms = pt.hold(coarse[key][1], fine[key][1], "max")
         held[key] = {"dc_ma": dc.held, "rms_ma": rms.held, "dc_ma_t200": coarse[key][0], "dc_ma_t400": fine[key][0],
                      "rms_ma_t200": coarse[key][1], "rms_ma_t400": fine[key][1]}
@@ -402,7 +409,8 @@ def main_settle():
     except (spectrum.SpectrumError, pt.PaTranError) as error:
         raise BenchError(f"{folder.name}: {error}") from None
     for name, values in means.items():
-        print(f"{name} period means at periods " + ", ".join(f"{k}: {values[k]:.7g}" for k in range(0, len(values), 10)))
+        shown = ", ".join(f"{k}: {values[k]:.7g}" for k in range(0, len(values), 10))
+        print(f"{name} period means at periods {shown}")
     print(f"windows of {pt.WINDOW_PERIODS} periods from period {SETTLE_RUN['first']}, {SETTLE_RUN['spacing']} apart")
     for name, periods in found.items():
         print(f"{name}: {periods:.3f} periods, {periods / frequency * 1e9:.4f} ns")

@@ -318,7 +318,8 @@ def device_figures(time, columns, start, stop, terminals, devices):
 # TIME-STEP RULE
 SENSES = {"pout_dbm": ("min", "db"), "pae_pct": ("min", "linear"), "h2_dbc": ("max", "db"),
           "h3_dbc": ("max", "db"), "vce_q1_peak_v": ("max", "linear"), "vcb_q2_peak_v": ("max", "linear"),
-          "ic_full_pct": ("max", "linear"), "pae_10dbm_pct": ("min", "linear"), "ivpa_ma": ("max", "linear"), "ib2_ma": ("max", "linear"),
+          "ic_full_pct": ("max", "linear"), "pae_10dbm_pct": ("min", "linear"), "ivpa_ma": ("max", "linear"),
+          "ib2_ma": ("max", "linear"),
           "gain_db": ("min", "db")}
 
 
