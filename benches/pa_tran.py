@@ -44,7 +44,7 @@ SAMPLE_FIGURES = ("pout_dbm", "pae_pct")  # the figures of the locked mismatch r
 SWEEP_FIRST_DBM, SWEEP_STEP_DB, SWEEP_LEVELS = -18.0, 1.0, 20
 # The slowest time constant that the settling windows are set for, three of them apart. pa_settle measures
 # it at every corner, and the row settle_tau of signoff/pa.toml holds that measurement to this value.
-TAU_NS = 8.0
+TAU_NS = 9.0
 SETTLE_TAUS = 3
 RATED_DBM, FULL_DBM = 0.0, 8.0
 RATED_OUTPUT_DBM, TEN_DBM = 9.5, 10.0

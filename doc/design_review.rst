@@ -239,9 +239,9 @@ goes into the reason of the pending row that will carry it.
        time constants apart, measured in one long run per corner. VT is
        watched too, and VT and VB1 may change by at most 0.1 mV.
      - ``pa:spec:pout``, ``pa:spec:pae``
-     - Built. The windows start 59 periods apart, three times 8 ns, and
+     - Built. The windows start 66 periods apart, three times 9 ns, and
        ``pa_settle`` measures the slowest time constant at every corner
-       (7.20 ns at worst, bs, Q2's base current), held to 8 ns by the row of our
+       (7.46 ns at worst, bs, Q2's base current), held to 9 ns by the row of our
        own ``settle_tau``. VT, VB1 and VB2 must stay within 0.1 mV.
    * - 2
      - The overshoot percentage of ``vb2_step`` and ``vb1_step`` has no
@@ -484,7 +484,7 @@ layout and the reuse tests, and get their rows when those land.
      - Base step T/200 and second step T/400. The slowest settling time
        constant is measured once per corner and held to a budget, and the
        bias design keeps it short.
-     - ``pa_settle`` and the row of our own ``settle_tau`` (8 ns; 7.20 ns at
+     - ``pa_settle`` and the row of our own ``settle_tau`` (9 ns; 7.46 ns at
        worst, bs). The levels run with the KLU solver, which gave the same figures
        as the default one to 1e-6 in half to a third of the time. The time
        of ``.ci/run`` on 2 cores is in ``doc/pa_tran.md``. The follower

@@ -111,7 +111,7 @@ An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it
 
 The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
 
-`pa_tran` and `pa_settle` are sign-off benches that signoff runs as commands (`benches/pa_tran.py` and `benches/pa_tran.py settle`) once for each corner, carrier and mismatch sample, on the extracted core with ideal bias sources at VT and VB2 (`doc/pa_tran.md`). `pa_tran` first runs `benches/pa_tran_sweep.sp`, a drive staircase at T/100, and interpolates the drives that give +9.45 and +10 dBm of output. It then runs `benches/pa_tran.sp` once for every drive level (-20 and -15 dBm, the two drives found, 0 dBm and +8 dBm available) at T/200 and at T/400, half as many at once as the run may use cores and at most four. A level counts only when VT, VB1 and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between two 10-period windows three times 8 ns apart. A level that does not settle gives no figure, so the rows that read it fail as not measured, and a failed simulation, a garbled table or ammeters that disagree with the bench's sources end the command with exit 1. It prints every figure of the specification held by the time-step rule, with both steps, f* and the correction. A mismatch sample runs the +9.45 dBm level and rated drive at T/200 only and carries the step difference of the typical corner and 2.44 GHz from `benches/pa_tran_steps.json`, which `python benches/pa_tran.py record FILE` writes from a typical run's `pa_tran.json`, and the rows `carried_pout` and `carried_pae` hold how far that file has drifted from the design. `pa_settle` switches full drive on from rest and prints the slowest time constant of VB1, the VPA current and the base currents (`tau_slow_ns`), which the row `settle_tau` holds to the 8 ns that the windows are set for. `python tools/pa_datasheet.py` writes `doc/pa_core.md` from a signoff run folder (`--run`, default `build/signoff/pa`).
+`pa_tran` and `pa_settle` are sign-off benches that signoff runs as commands (`benches/pa_tran.py` and `benches/pa_tran.py settle`) once for each corner, carrier and mismatch sample, on the extracted core with ideal bias sources at VT and VB2 (`doc/pa_tran.md`). `pa_tran` first runs `benches/pa_tran_sweep.sp`, a drive staircase at T/100, and interpolates the drives that give +9.45 and +10 dBm of output. It then runs `benches/pa_tran.sp` once for every drive level (-20 and -15 dBm, the two drives found, 0 dBm and +8 dBm available) at T/200 and at T/400, half as many at once as the run may use cores and at most four. A level counts only when VT, VB1 and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between two 10-period windows three times 9 ns apart. A level that does not settle gives no figure, so the rows that read it fail as not measured, and a failed simulation, a garbled table or ammeters that disagree with the bench's sources end the command with exit 1. It prints every figure of the specification held by the time-step rule, with both steps, f* and the correction. A mismatch sample runs the +9.45 dBm level and rated drive at T/200 only and carries the step difference of the typical corner and 2.44 GHz from `benches/pa_tran_steps.json`, which `python benches/pa_tran.py record FILE` writes from a typical run's `pa_tran.json`, and the rows `carried_pout` and `carried_pae` hold how far that file has drifted from the design. `pa_settle` switches full drive on from rest and prints the slowest time constant of VB1, the VPA current and the base currents (`tau_slow_ns`), which the row `settle_tau` holds to the 9 ns that the windows are set for. `python tools/pa_datasheet.py` writes `doc/pa_core.md` from a signoff run folder (`--run`, default `build/signoff/pa`).
 
 `benches/pa_tran.py` writes `pa_tran.json` in each run folder of a corner and carrier, with the held DC and RMS current of every device terminal, of each transistor's terminals and of RT at full drive (`currents_full`). `python tools/pa_tran_currents.py FOLDER` reads every run folder under FOLDER, leaves out the mismatch samples (`_sample_N`), and writes the greatest DC current (by magnitude, with its sign) and the greatest RMS current of each name, with the corner and carrier of each, into `views/pa_core.currents.json`, which `make current` reads. FOLDER is `build/signoff/pa.sim.pa_tran/spec/pa_tran` after `signoff sim signoff/pa.toml pa_tran`, and `build/signoff/pa/spec/pa_tran` after a full run. The script fails, and writes nothing, when FOLDER holds no run folder, when a run's `pa_tran.json` is missing, garbled or has no `currents_full`, and when the runs do not name the same terminals.
 

@@ -20,9 +20,9 @@ Each figure is printed with both steps, f* = 2 f(T/200) - f(T/400), the correcti
 
 ## Settling
 
-A level runs a warm-up of 25 to 70 periods (25 for low1, low2 and p95, 35 for p10, 60 for rated and 70 for full), then two 10-period windows whose starts lie 59 periods apart, three times 8 ns at 2.44 GHz (58 at 2.402 GHz, 60 at 2.48 GHz). It counts only when the means of VT, VB1 (the net B1) and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between the windows (second review, case 1). Otherwise no figure that reads the level is printed (Pout reads rated drive, PAE every level, H2 and H3 every level up to rated drive, and the full-drive figures full drive), so those rows fail as not measured, and the command names the level on stderr. A failed simulation or a garbled table ends the command with exit 1. The spectrum of the last window gives every figure. VT and VB2 are ideal sources here, so they cannot move until the bias generator is in the core. VB1 moves with Q1's base current through RT.
+A level runs a warm-up of 25 to 70 periods (25 for low1, low2 and p95, 35 for p10, 60 for rated and 70 for full), then two 10-period windows whose starts lie 66 periods apart, three times 9 ns at 2.44 GHz (65 at 2.402 GHz, 67 at 2.48 GHz). It counts only when the means of VT, VB1 (the net B1) and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between the windows (second review, case 1). Otherwise no figure that reads the level is printed (Pout reads rated drive, PAE every level, H2 and H3 every level up to rated drive, and the full-drive figures full drive), so those rows fail as not measured, and the command names the level on stderr. A failed simulation or a garbled table ends the command with exit 1. The spectrum of the last window gives every figure. VT and VB2 are ideal sources here, so they cannot move until the bias generator is in the core. VB1 moves with Q1's base current through RT.
 
-The 8 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 8 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns.
+The 9 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 9 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns.
 
 Run: `signoff sim signoff/pa.toml pa_settle` on 2026-12-24 at 00:21 UTC, on the extraction 974b74caca82.
 
