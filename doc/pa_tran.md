@@ -22,35 +22,35 @@ Each figure is printed with both steps, f* = 2 f(T/200) - f(T/400), the correcti
 
 A level runs a warm-up of 25 to 70 periods (25 for low1, low2 and p95, 35 for p10, 60 for rated and 70 for full), then two 10-period windows whose starts lie 66 periods apart, three times 9 ns at 2.44 GHz (65 at 2.402 GHz, 67 at 2.48 GHz). It counts only when the means of VT, VB1 (the net B1) and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between the windows (second review, case 1). Otherwise no figure that reads the level is printed (Pout reads rated drive, PAE every level, H2 and H3 every level up to rated drive, and the full-drive figures full drive), so those rows fail as not measured, and the command names the level on stderr. A failed simulation or a garbled table ends the command with exit 1. The spectrum of the last window gives every figure. VT and VB2 are ideal sources here, so they cannot move until the bias generator is in the core. VB1 moves with Q1's base current through RT.
 
-The 9 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 9 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns.
+The 9 ns come from `pa_settle` (`benches/pa_tran.py settle`), which switches full drive on from rest at t = 0 and runs 100 periods at T/200. Three 10-period windows of period means, from period 20 and 30 periods apart, give a time constant for VB1, for the VPA current and for the base currents of Q1 and Q2. A waveform whose last two windows differ by less than five times the ripple of its last 20 periods is left out. The slowest is printed as `tau_slow_ns`, and our own row `settle_tau` holds it to 9 ns. As a hand check, the thermal time constant of one npn13G2v of Nx 4 and le 5 um in the kit's card is rth x cth = 775 K/W x 8.8 pF = 6.82 ns, and the slowest figure at typ is Q2's base current at 6.76 ns. At bs the same current changes little against its ripple, and its figure moves from run to run of the same layout, because Magic names and orders the extracted nets differently each time: it was left out in a run of the checkout and read 7.20 and 7.46 ns on the clean clones of c4ba876 and fb4ed52. The budget, first 7 ns, is therefore 9 ns.
 
-Run: `signoff sim signoff/pa.toml pa_settle` on 2026-12-24 at 00:21 UTC, on the extraction 974b74caca82.
+Run: the clean-clone `.ci/run` of 7faa47a on 2026-12-24 (the signoff run of `make test`, extraction 93b558f46ef4), which also gave every figure of the next section.
 
 | Corner | VB1 (ns) | VPA current (ns) | Q1 base current (ns) | Q2 base current (ns) | tau_slow_ns |
 |---|---|---|---|---|---|
-| typ | 5.42 | left out | 5.42 | 6.76 | 6.76 |
-| ws | 4.66 | 4.59 | 4.66 | left out | 4.66 |
-| bs | left out | 5.84 | left out | left out | 5.84 |
+| typ | 5.43 | left out | 5.43 | 6.76 | 6.76 |
+| ws | 4.67 | 4.59 | 4.67 | left out | 4.67 |
+| bs | left out | 5.95 | left out | 7.37 | 7.37 |
 
-The warm-ups were set from a first run with shorter ones, in which rated drive at ws moved VB1 by 0.135 to 0.144 mV and p10 at ws and 2.48 GHz by 0.115 mV between the windows. In the run of the next section, which settled at every level, the largest moves were 0.071 mV of VB1 (full drive, ws, 2.48 GHz) and 0.25 % of VPA current (low2, bs, 2.48 GHz).
+The warm-ups were set from a first run with shorter ones, in which rated drive at ws moved VB1 by 0.135 to 0.144 mV and p10 at ws and 2.48 GHz by 0.115 mV between the windows. In the run above, which settled at every level, the largest moves were 0.073 mV of VB1 (full drive, ws, 2.48 GHz) and 0.26 % of VPA current (low2, bs, 2.48 GHz).
 
 As a check of the rest of design review R6, the +9.5 dBm level at typ and T/200 gives 9.4707 dBm and 11.946 mA over periods 50 to 60 of its run and 9.4719 dBm and 11.949 mA settled, and the low levels differ by 0.002 dB or less. With ideal bias the transient of a 60-period run is small. The bias loop of the generator will add its own.
 
 ## Figures
 
-Run: `signoff sim signoff/pa.toml pa_tran` on 2026-12-24 at 00:16 UTC, on the extraction 974b74caca82, held figures.
+Run: the clean-clone `.ci/run` of 7faa47a named above, held figures. `doc/pa_core.md` gives the figures of every level.
 
 | Corner | Carrier (GHz) | Pout (dBm) | PAE at +9.5 dBm (%) | H2 (dBc) | H3 (dBc) | vCB of Q2 (V) | vCE of Q1 (V) | PAE at +10 dBm (%) | Q1 DC at full drive (% of ICMAX) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 2.402 | 11.58 | 28.78 | -49.40 | -51.08 | 3.367 | 1.047 | 30.73 | 101.92 |
+| typ | 2.402 | 11.58 | 28.78 | -49.39 | -51.08 | 3.366 | 1.046 | 30.73 | 101.92 |
 | typ | 2.440 | 11.40 | 28.87 | -65.25 | -62.87 | 3.347 | 1.040 | 30.73 | 101.65 |
 | typ | 2.480 | 11.23 | 28.87 | -46.44 | -51.14 | 3.396 | 1.037 | 30.61 | 101.32 |
 | ws | 2.402 | 11.17 | 30.60 | -50.35 | -48.70 | 3.567 | 1.112 | 32.28 | 101.49 |
 | ws | 2.440 | 11.03 | 30.57 | -66.53 | -60.37 | 3.738 | 1.090 | 32.04 | 101.59 |
-| ws | 2.480 | 10.93 | 30.41 | -47.63 | -48.91 | 3.983 | 1.066 | 31.27 | 101.67 |
+| ws | 2.480 | 10.93 | 30.41 | -47.63 | -48.91 | 3.983 | 1.066 | 31.27 | 101.68 |
 | bs | 2.402 | 11.09 | 26.45 | -50.56 | -57.12 | 3.298 | 1.032 | 27.69 | 85.59 |
 | bs | 2.440 | 10.92 | 26.55 | -66.40 | -67.94 | 3.273 | 1.030 | 27.67 | 85.36 |
-| bs | 2.480 | 10.71 | 26.54 | -47.11 | -55.10 | 3.236 | 1.026 | 27.48 | 85.12 |
+| bs | 2.480 | 10.71 | 26.54 | -47.10 | -55.10 | 3.237 | 1.026 | 27.48 | 85.12 |
 
 Every binding row is met: Pout at least 10.71 dBm against 9.5, PAE at least 26.45 % against 25, H2 and H3 at most -46.44 and -48.70 dBc against -40, vCB of Q2 at most 3.98 V against 5 V and vCE of Q1 at most 1.11 V against 1.5 V. The worst harmonics come at rated drive. At 2.44 GHz they lie 20 dB inside the limit, but the traps of the output network are narrow, so at 2.402 and 2.48 GHz they rise to -46 to -51 dBc. The stretch rows miss: Q1 draws 101.3 to 101.9 % of ICMAX times its area at full drive at typ and ws, and PAE at +10 dBm is 26.5 to 27.7 % at bs against 30 %.
 
@@ -60,13 +60,13 @@ Each level also holds its terminal ammeters to the bench's sources over the same
 
 ## Currents at full drive
 
-The full-drive level gives the DC and RMS current into every device terminal, from the drop across its terminal resistor, their sums over each transistor and RT's current (what VT delivers, because C1 on the ideal VT carries none), each held by the rule as a max figure. `tools/pa_tran_currents.py` takes the greatest of the nine runs into `views/pa_core.currents.json`, and `make current` holds the drawn paths to 1.25 times these DC currents. From the run above, the worst held DC currents are 42.83 mA in Q1's emitters (ws, 2.48 GHz), 40.77 mA in Q1's collectors (typ, 2.402 GHz), 39.18 mA in Q2's collectors, 7.52 mA in Q2's bases (ws, 2.402 GHz) and 2.33 mA in Q1's bases. The check then fails only on the PCell's collector fingers of Q1 (pending row `pa_core:em:collector_path`) and on the base fingers of Q2, which are filed under `unbuilt:check:strap_current`. The current is not split evenly between devices. Q1's device 0 takes 14 % more base current than the mean of its transistor and 4 % more emitter current, and the check still shares each terminal's current equally.
+The full-drive level gives the DC and RMS current into every device terminal, from the drop across its terminal resistor, their sums over each transistor and RT's current (what VT delivers, because C1 on the ideal VT carries none), each held by the rule as a max figure. `tools/pa_tran_currents.py` takes the greatest of the nine runs into `views/pa_core.currents.json`, and `make current` holds the drawn paths to 1.25 times these DC currents. From the clean-clone run of 7faa47a, which wrote the committed file, the worst held DC currents are 42.83 mA in Q1's emitters (ws, 2.48 GHz), 40.77 mA in Q1's collectors (typ, 2.402 GHz), 39.18 mA in Q2's collectors, 7.52 mA in Q2's bases (ws, 2.402 GHz) and 2.33 mA in Q1's bases. The check then fails only on the PCell's collector fingers of Q1 (pending row `pa_core:em:collector_path`) and on the base fingers of Q2, which are filed under `unbuilt:check:strap_current`. The current is not split evenly between devices. Q1's device 0 takes 14 % more base current than the mean of its transistor and 4 % more emitter current, and the check still shares each terminal's current equally.
 
 Q2's base current at full drive, 7.52 mA held at worst, is below the 15 mA that `bias_load` sizes the VB2 buffer for. The buffer keeps 15 mA, because doc/hbt_time_step.md shows this current growing as the step shrinks (12 mA at ws and T/3200).
 
 ## Crossings outside CI
 
-The command was run by hand with the models and conditions of three crossings, on the extraction 974b74caca82 on 2026-12-24: slow-cold and 0 C at 2.44 GHz at 00:02 UTC with the default solver, and the rest at 00:33 UTC with KLU. Held figures:
+The command was run by hand with the models and conditions of three crossings, on the extraction 974b74caca82 on 2026-12-24, with settling windows of 7 ns: slow-cold and 0 C at 2.44 GHz at 00:02 UTC with the default solver, and the rest at 00:33 UTC with KLU. Every level settled. Held figures:
 
 | Crossing | Carrier (GHz) | Pout (dBm) | PAE at +9.5 dBm (%) | H2 (dBc) | H3 (dBc) | vCB of Q2 (V) | vCE of Q1 (V) |
 |---|---|---|---|---|---|---|---|
@@ -85,6 +85,17 @@ Every crossing meets every binding row. The least margin is at slow-cold and 2.4
 `tests/faults/q1_one_instance.patch` draws Q1 as one device in the block generator. The fault's build remakes the layout, copies the new schematic view over the committed one (the extraction holds the layout to it) and extracts again. Run by hand at typ and 2.44 GHz, the faulted core gives 6.58 dBm at rated drive, and its sweep reaches neither +9.45 nor +10 dBm, so `pout` fails and no PAE is printed.
 
 ## Run time
+
+One `pa_tran` run at typ and 2.44 GHz, held to one core by hand on 2026-12-24 (windows of 7 ns, 612 periods at each step), took 180 s of CPU with KLU and 315 s with the default solver. With KLU its transients took 0.089 s per period at T/200 and 0.175 s at T/400. The sweep, the operating points and the reading of 124 MB of tables took the other 18 s. With windows of 9 ns a corner's run holds 696 periods at each step, and the 66 periods between the windows of each level are 396 of them. The slowest time constant therefore costs about 57 % of the bench's time.
+
+`.ci/run` on clean clones, held to 2 cores of this 8-core machine with `taskset` and an empty HOME:
+
+| Commit | Windows | Whole run | pytest | drc | spec | faults |
+|---|---|---|---|---|---|---|
+| fb4ed52 | 3 x 8 ns | 2553 s | 182 s | 181 s | 1318 s | 932 s |
+| 7faa47a | 3 x 9 ns | 2652 s | 172 s | 188 s | 1377 s | 976 s |
+
+The spec check holds the nine `pa_tran` runs, the eight mismatch samples and `pa_settle` beside `pa_sp` and the bias benches. The fault check re-runs `pout` on the core with one Q1 device at the nine corners and carriers. The whole run takes 44 minutes, within the 60 minutes that CI allows on 2 cores.
 
 ## Not covered
 
