@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akelay.analysis import spectrum, timestep  # noqa: E402
+from akelay.analysis import pa_tran, spectrum, timestep  # noqa: E402
 from akelay.analysis.ngspice import log_failure  # noqa: E402
 from akelay.analysis.spectrum import SpectrumError  # noqa: E402
 from akelay.analysis.timestep import TimeStepError  # noqa: E402
@@ -32,7 +32,6 @@ MOST_JOBS = 3
 F0 = 2.44e9
 PERIODS = 80
 MEASURED = 10
-LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
 
 # DEVICE CASE
@@ -350,27 +349,12 @@ def core_figures(log, table_path, found, corner, drive):
         raise RunError(f"{table_path}: the transient ends at {time_points[-1]:.9g} s, not at {stop:.9g} s")
     start, stop = spectrum.last_periods(time_points, F0, MEASURED)
 
-    out = column(columns, "v(out)", table_path)
-    levels = spectrum.spectrum(time_points, out, F0, start, stop)
-    fundamental, second, third = levels.amplitudes
-    if fundamental <= 0:
-        raise RunError(f"{table_path}: no fundamental at the load")
-    pout_mw = 1e3 * fundamental ** 2 / (2 * LOAD_OHM)
-    ivpa_ma = -1e3 * spectrum.mean(time_points, column(columns, "i(vpa)", table_path), start, stop)
-    ib2_ma = -1e3 * spectrum.mean(time_points, column(columns, "i(vb2)", table_path), start, stop)
-    if ivpa_ma <= 0:
-        raise RunError(f"{table_path}: VPA delivers {ivpa_ma:.6g} mA")
-    available_mw = 10 ** (DRIVES[drive] / 10)
-
-    figures = {
-        "pout_dbm": 10 * math.log10(pout_mw),
-        "pout_mw": pout_mw,
-        "pae_pct": 100 * (pout_mw - available_mw) / (corner.vpa * ivpa_ma),
-        "h2_dbc": 20 * math.log10(second / fundamental) if second > 0 else -math.inf,
-        "h3_dbc": 20 * math.log10(third / fundamental) if third > 0 else -math.inf,
-        "ivpa_ma": ivpa_ma,
-        "ib2_ma": ib2_ma,
-    }
+    try:
+        figures = pa_tran.load_figures(time_points, columns, F0, start, stop, corner.vpa, DRIVES[drive])
+    except pa_tran.PaTranError as error:
+        raise RunError(f"{table_path}: {error}") from None
+    del figures["gain_db"]
+    figures["ib2_ma"] = -1e3 * spectrum.mean(time_points, column(columns, "i(vb2)", table_path), start, stop)
 
     def node(name):
         if name == "0":

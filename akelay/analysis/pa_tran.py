@@ -231,9 +231,9 @@ def available_mw(pavail_dbm):
     return 10 ** (_real(pavail_dbm, "available power") / 10)
 
 
-def level_figures(time, columns, frequency, terminals, devices, vpa_v, vdd33_v, pavail_dbm):
-    """The figures of one settled level over the last WINDOW_PERIODS periods."""
-    start, stop = spectrum.last_periods(time, frequency, WINDOW_PERIODS)
+def load_figures(time, columns, frequency, start, stop, vpa_v, pavail_dbm, vdd33_v=0.0, idd33_ma=0.0):
+    """Output power, gain, H2 and H3 at the load, the mean VPA current and PAE over one window. PAE counts
+    VDD33 at idd33_ma; with none, it is PAE on VPA alone."""
     out = spectrum.spectrum(time, column(columns, "v(out)"), frequency, start, stop)
     fundamental, second, third = out.amplitudes
     if not fundamental > 0:
@@ -242,19 +242,26 @@ def level_figures(time, columns, frequency, terminals, devices, vpa_v, vdd33_v, 
     ivpa_ma = -1e3 * spectrum.mean(time, column(columns, "i(vpa)"), start, stop)
     if not ivpa_ma > 0:
         raise PaTranError(f"VPA delivers {ivpa_ma:.6g} mA")
-
-    figures = {
+    return {
         "pout_dbm": 10 * math.log10(pout_mw),
         "pout_mw": pout_mw,
         "gain_db": 10 * math.log10(pout_mw) - _real(pavail_dbm, "available power"),
         "h2_dbc": 20 * math.log10(second / fundamental) if second > 0 else -math.inf,
         "h3_dbc": 20 * math.log10(third / fundamental) if third > 0 else -math.inf,
         "ivpa_ma": ivpa_ma,
+        "pae_pct": pae_pct(pout_mw, available_mw(pavail_dbm), vpa_v, ivpa_ma, vdd33_v, idd33_ma),
+    }
+
+
+def level_figures(time, columns, frequency, terminals, devices, vpa_v, vdd33_v, pavail_dbm):
+    """The figures of one settled level over the last WINDOW_PERIODS periods."""
+    start, stop = spectrum.last_periods(time, frequency, WINDOW_PERIODS)
+    figures = load_figures(time, columns, frequency, start, stop, vpa_v, pavail_dbm, vdd33_v, BIAS_BUDGET_MA)
+    figures.update({
         "ivt_ma": -1e3 * spectrum.mean(time, column(columns, "i(vt)"), start, stop),
         "ib2_ma": -1e3 * spectrum.mean(time, column(columns, "i(vb2)"), start, stop),
-        "pae_pct": pae_pct(pout_mw, available_mw(pavail_dbm), vpa_v, ivpa_ma, vdd33_v),
-        "pae_vpa_pct": pae_pct(pout_mw, available_mw(pavail_dbm), vpa_v, ivpa_ma, vdd33_v, 0.0),
-    }
+        "pae_vpa_pct": pae_pct(figures["pout_mw"], available_mw(pavail_dbm), vpa_v, figures["ivpa_ma"], vdd33_v, 0.0),
+    })
     figures.update(device_figures(time, columns, start, stop, terminals, devices))
     return figures
 
