@@ -7,7 +7,7 @@ CONFIG := signoff/pa.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup gds current terminals extracted drc lvs pex unit test clean
+.PHONY: all setup gds current terminals rings extracted drc lvs pex unit test clean
 
 all: current extracted
 	$(SIGNOFF) run $(CONFIG)
@@ -28,7 +28,7 @@ $(STAMP): requirements.txt
 # Always regenerated, because sign-off plants its faults by patching akelay/ and calling make gds.
 gds: $(STAMP)
 	$(PYTHON) -m akelay block pa_core --out build/pa_core
-	$(PYTHON) -m akelay schematic bias_gen --out build/bias_gen.spice
+	$(PYTHON) -m akelay block bias_gen --out build/bias_gen
 
 # CURRENT DENSITY of every drawn path at the full-drive currents of pa_tran (tools/pa_tran_currents.py);
 # items that may fail stand in signoff/pending
@@ -38,6 +38,12 @@ current: gds
 # Series resistance of each HBT terminal out to its port, which extraction leaves out
 terminals: gds
 	$(PYTHON) -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
+
+# GUARD RINGS that every device of the layout needs, found from the devices themselves; pa_core rings its
+# transistors only, and RT, RS and RD sit outside the ring
+rings: gds
+	$(PYTHON) -m akelay check rings build/bias_gen
+	$(PYTHON) -m akelay check rings build/pa_core --devices hbt,mos
 
 # EXTRACTED NETLIST that the benches simulate: Magic's RC extraction with the series resistance of every
 # HBT terminal added, because Magic gives the wires to an npn13G2v none (signoff/pending, npn_wires)
@@ -59,9 +65,10 @@ unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed even when sign-off fails, and the run's exit status is kept.
-# A missing or unreadable list fails the target, because the open items are then unknown.
-test: unit
-	$(MAKE) --no-print-directory current extracted
+# A missing or unreadable list fails the target, because the open items are then unknown. gds comes first,
+# so that the tests find the PCells that it made.
+test: gds unit
+	$(MAKE) --no-print-directory current rings extracted
 	@status=0; echo "$(SIGNOFF) run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; \
 	if [ -f signoff/pending ] && cat signoff/pending; then :; else \

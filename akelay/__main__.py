@@ -11,6 +11,8 @@ from .checks.current import overloaded
 from .checks.report import ReportError
 from .checks.report import check as check_current
 from .checks.report import terminals as terminal_resistance
+from .checks.rings import RingError
+from .checks.rings import check as check_rings
 from .netlist import NetlistError, write_series
 from .pcell import PCellError
 from .primitives.guard_ring import guard_ring
@@ -20,6 +22,7 @@ from .primitives.mirror import mirror
 from .primitives.mos_pair import mos_pair
 from .primitives.rppd_array import rppd_array
 from .route import StrapError
+from .router import RouteError
 
 
 def grid_length(text):
@@ -114,14 +117,15 @@ def parser():
     terminals = checks.add_parser("terminals", help="series resistance of each device terminal")
     terminals.add_argument("stem")
     terminals.add_argument("--json", default=None, help="also write the figures to this file")
+    rings = checks.add_parser("rings", help="a closed, tied and connected guard ring around every device")
+    rings.add_argument("stem", help="STEM of a file set; only STEM.gds is read")
+    rings.add_argument("--substrate", default="GND", help="net of every ptap ring")
+    rings.add_argument("--devices", default="mos,hbt,resistor",
+                       help="comma-separated groups that must sit in rings (mos, hbt, resistor; default all)")
 
     block = commands.add_parser("block", help="write one block")
-    block.add_argument("block", choices=["pa_core"])
+    block.add_argument("block", choices=["pa_core", "bias_gen"])
     block.add_argument("--out", required=True)
-
-    schematic = commands.add_parser("schematic", help="write the netlist of a block whose layout is not drawn yet")
-    schematic.add_argument("block", choices=["bias_gen"])
-    schematic.add_argument("--out", required=True, help="netlist file to write")
 
     netlist = commands.add_parser("netlist", help="rewrite an extracted netlist")
     edits = netlist.add_subparsers(dest="edit", required=True)
@@ -161,6 +165,10 @@ def _check(args):
         lines, verdict = check_current(args.stem, args.pending, levels=args.levels, currents=args.currents)
         print("\n".join(lines))
         return 1 if verdict == "FAIL" else 0
+    if args.check == "rings":
+        lines, failed = check_rings(args.stem, args.substrate, tuple(word for word in args.devices.split(",") if word))
+        print("\n".join(lines))
+        return 1 if failed else 0
     name, devices = terminal_resistance(args.stem)
     print(f"series resistance of each device terminal of {name} out to its port, ohm")
     print(f"{'device':10s} {'C':>8s} {'B':>8s} {'E':>8s}")
@@ -184,16 +192,10 @@ def main(argv=None):
         kit.kit_root(args.kit)
         if args.command == "check":
             return _check(args)
-        if args.command == "schematic":
-            from .blocks.bias_gen import bias_gen
-            text = bias_gen().spice(f"python -m akelay schematic {args.block}")
-            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.out).write_text(text)
-            print(args.out)
-            return 0
         if args.command == "block":
+            from .blocks.bias_gen import bias_gen
             from .blocks.pa_core import pa_core
-            made, out = pa_core(), args.out
+            made, out = {"pa_core": pa_core, "bias_gen": bias_gen}[args.block](), args.out
         elif args.primitive == "hbt_array":
             made = hbt_array(device=args.device, nx=args.nx, count=args.count, le=args.le,
                              current_ma=args.current, base_current_ma=args.base_current,
@@ -226,7 +228,8 @@ def main(argv=None):
         generator = "python -m akelay " + " ".join(words)
         for path in made.write(out, generator=generator):
             print(path)
-    except (CellError, StrapError, PCellError, kit.KitError, CurrentError, ReportError, NetlistError) as error:
+    except (CellError, StrapError, RouteError, PCellError, kit.KitError, CurrentError, ReportError, NetlistError,
+            RingError) as error:
         print(f"akelay: {error}", file=sys.stderr)
         return 2
     except OSError as error:

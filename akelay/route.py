@@ -39,8 +39,12 @@ def check_vias(current_ma, via, count):
                          f"{kit.CURRENT_PER_VIA_MA[via]:g} mA each needs {need}")
 
 
-def via_array(cell, via, box):
-    """Fill BOX (the overlap of the two metals) with VIA at its array pitch, centred; returns the count."""
+def via_array(cell, via, box, taken=None):
+    """Fill BOX (the overlap of the two metals) with VIA at its array pitch, centred; returns the count.
+
+    TAKEN, a list of cuts already drawn on the layer, leaves out every cut nearer to one of them than the array
+    spacing, and gets the new cuts.
+    """
     (x0, y0), (x1, y1) = box
     below, above = kit.VIA_ENCLOSURE[via]
     enclosure = max(below, above)
@@ -55,12 +59,19 @@ def via_array(cell, via, box):
     start_x = kit.snap((x0 + x1) / 2 - (nx * pitch - space) / 2)
     start_y = kit.snap((y0 + y1) / 2 - (ny * pitch - space) / 2)
     layer = kit.VIA_LAYER[via]
+    count = 0
     for i in range(nx):
         for j in range(ny):
             x = start_x + i * pitch
             y = start_y + j * pitch
+            if taken is not None:
+                if any(x < tx + size + space - 1e-9 and tx < x + size + space - 1e-9
+                       and y < ty + size + space - 1e-9 and ty < y + size + space - 1e-9 for tx, ty in taken):
+                    continue
+                taken.append((x, y))
             cell.rect(layer, ((x, y), (x + size, y + size)))
-    return nx * ny
+            count += 1
+    return count
 
 
 def via_stack(cell, box, bottom, top, current_ma=None):

@@ -15,6 +15,9 @@ TEMPERATURES_C = (-40.0, 27.0, 85.0)
 TEMPERATURE_REACH_C = 1e-3
 LOAD_LOCKED_A = 2e-3                # the locked row's load, sunk and sourced
 LOAD_REACH = 1e-6                   # share of an end of the load sweep that it may fall short by
+# The load is swept from zero both ways, because on the extracted netlist the operating point at 2 mA sunk
+# does not converge from scratch
+LOAD_TABLES = ("load_sink.txt", "load_source.txt")
 SUPPLY_BAND = 0.01
 SETTLE_AFTER_SUPPLY_S = 50e-6
 START_CASES = ("ramp10us", "ramp10ms", "dip")
@@ -33,9 +36,9 @@ class PostError(ValueError):
 
 
 # TABLES
-def read_table(path, scale, unit, columns, rows=2):
+def read_table(path, scale, unit, columns, rows=2, falling=False):
     """{column: values} of a wrdata table, the scale under the key 'scale'."""
-    header_number, names, table = wrdata.read(path, scale, unit, PostError)
+    header_number, names, table = wrdata.read(path, scale, unit, PostError, falling=falling)
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise PostError(f"{path}:{header_number}: {', '.join(duplicates)} written more than once")
@@ -83,8 +86,12 @@ def dc_figures(folder):
 
 # BIAS_LOAD
 def load_figures(folder, full_ma=None):
-    path = folder / "load.txt"
-    table = read_table(path, None, "A", ("vb2", "gate", "vdd33"))
+    tables = [read_table(folder / name, None, "A", ("vb2", "gate", "vdd33"), falling=name == LOAD_TABLES[0])
+              for name in LOAD_TABLES]
+    path = folder / LOAD_TABLES[0]
+    table = {key: np.concatenate([part[key] for part in tables]) for key in ("scale", "vb2", "gate", "vdd33")}
+    order = np.argsort(table["scale"], kind="stable")
+    table = {key: values[order] for key, values in table.items()}
     load, vb2 = table["scale"], table["vb2"]
 
     def span_mv(high):

@@ -29,6 +29,8 @@ XCC rfinc vtc vb2cc rfoutc vpa 0 pa_core
 * Gear integration at reltol 3e-5: with the defaults, and at 1e-4 at the slow-cold crossing, the transient stops
 * with a timestep too small in an HBT of the reference or the replica while VDD33 is near 1 V.
 .option method=gear reltol=3e-5
+* The largest step is 5 us: every edge of the supplies is a breakpoint, and at typ on the extraction the figures
+* equal those of a 1 us step while the run takes 2.4 times less time.
 
 .control
 set num_threads=1
@@ -38,7 +40,7 @@ op
 let iq1 = i(VL1A) + i(VIB2A)
 wrdata start_op.txt iq1
 
-tran 10n 10.1m 0 1u uic
+tran 10n 10.1m 0 5u uic
 let vdd33 = v(vdd33a)
 let iq1 = i(VL1A) + i(VIB2A)
 wrdata start_ramp10us.txt vdd33 iq1

@@ -639,6 +639,125 @@ ids), and figures name the signoff run of 2026-12-23 in ``doc/bias_gen.md``.
        30.5 ns of settling time constant at ws against the 20 ns aim.
      - ``bias_step`` at every corner.
 
+Bias generator layout
+---------------------
+
+P3 comes from the review of the plan for the bias layout, the integration and
+the reuse tests. K1 to K9 were found while the bias generator was laid out and
+run on its extraction (``doc/bias_gen_layout.md``), with the runs of
+2026-12-24 that the text names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P3
+     - major
+     - A ring check that reads its rings from the pin file passes the planted
+       fault that removes the ring, because the patched generator no longer
+       names it.
+     - ``python -m akelay check rings`` reads the GDS alone. It finds every
+       MOS, HBT and resistor from its layers and requires a closed, tied and
+       connected ptap ring around each, and an ntap ring on the NWell of each
+       pmos.
+     - ``tests/test_rings.py`` (gaps of one grid step at a corner and in a
+       side, contacts that stop, a cut link to the label, a device just
+       inside and just outside, two rings in both orders, no ring, missing
+       and garbled files) and the fault ``bias_ring_dropped`` of
+       ``signoff/pa.toml``, which drops the ring around the replicas from the
+       generator and must make the command print ``no ptap ring``; the same
+       patch runs in ``test_dropped_mirror_ring_is_caught``.
+   * - K1
+     - major
+     - The VT buffer's OTA read VT on the same wire that carries the 200 uA
+       of the nmos bias line's sink, and the replica's emitter returned to a
+       GND pin on a track far away. On the RC extraction VT sat 4.4 mV above
+       VB1 and Q1 rested at 6.259 mA against 5.657 mA on the schematic, past
+       ``iq1_rest``.
+     - Each OTA reads its follower's source strap on a wire of its own (VT
+       and VB2), and GND is pinned on the replica's emitter strap. On the RC
+       extraction VT now sits 0.15 mV below VB1.
+     - ``iq1_rest`` in the signoff run, where the extraction has capacitance
+       only (K3), so CI does not see wiring resistance; the RC figures of
+       ``doc/bias_gen_layout.md`` are hand runs.
+   * - K2
+     - major
+     - ``bias_load``'s sweep starts at 2 mA sunk, and on the extraction that
+       first point finds no operating point (``Transient op failed``), so
+       ``vb2_sink``, ``vb2_sink_full`` and ``vb2_headroom`` had no figure.
+     - The deck sweeps from no load to 2 mA sunk and from no load to 15 mA
+       sourced, and the post script joins the two tables.
+     - ``tests/test_bias_post.py`` (the tables split at zero, each turned
+       round, each missing or garbled) and ``bias_load`` in the signoff run.
+   * - K3
+     - major
+     - Magic's RC extraction of ``bias_gen`` joins pieces of GND by
+       resistors of 7 kohm to 1.1 Mohm and hangs the rppd segments'
+       substrate terminals on them. ``bias_start`` on that netlist stops at
+       typ with a timestep too small on such a node.
+     - signoff extracts ``bias_gen`` with capacitance only
+       (``bias_parasitics`` in ``signoff/pa.toml``), and the row
+       ``bias_gen:extraction:rc`` starting with 'tool:' says why.
+     - The pending row; ``bias_dc`` and ``bias_load`` by hand on the RC
+       netlist at three corners.
+   * - K4
+     - minor
+     - With the KLU solver the operating point of ``bias_dc`` on the RC
+       extraction took 12.6 s instead of 293 s, but on the extraction that
+       signoff simulates it made the temperature sweep of 4 of the 30
+       mismatch samples fail (samples 16, 17, 23 and 29, run of 05:40 UTC),
+       and it took 1194 time points for the first 50 ns of ``bias_step``
+       where the default solver took 108.
+     - The bias decks keep ngspice's default solver. The four samples then
+       ran through (their decks by hand, without KLU).
+     - The signoff run, whose ``iq_mismatch`` needs all 30 samples.
+   * - K5
+     - minor
+     - C5 holds three 30 um units on a 2 by 2 grid, and ``mim_array`` drew
+       TopMetal1 and Metal5 over the empty place, wider than 30 um without a
+       slit (Slt.c.M5, Slt.c.TM1).
+     - The plates leave the empty places of a short last row open, and the
+       top plate's pin lies on the full rows.
+     - ``tests/test_primitives.py`` (three grids with a short last row) and
+       signoff's drc.
+   * - K6
+     - minor
+     - An ``rppd_array`` strap for 0.1 mA was 0.16 um of Metal1, too narrow
+       for a Via1 to land on.
+     - A strap is never narrower than one Via1 row (0.29 um).
+     - ``tests/test_rppd_array.py``.
+   * - K7
+     - minor
+     - ``bias_start`` took 9 min 22 s at typ on the extraction with a 1 us
+       largest step.
+     - A 5 us largest step gives the same figures at typ in 3 min 55 s; every
+       supply edge is a breakpoint.
+     - ``bias_start`` at the three corners in the signoff run.
+   * - K8
+     - minor
+     - ``guard_ring`` with ``--kind ntap`` around a pmos cell draws NWell
+       under the ring only, so the pmos keeps a well of its own that the ring
+       does not tie, and ``check rings`` fails the pair.
+     - None in the primitive yet. ``bias_gen`` draws NWell under all that
+       each of its ntap rings holds.
+     - ``test_guard_ring_ntap_around_a_pmos_mirror_ties_its_well`` in
+       ``tests/test_rings.py``, a listed miss (strict xfail).
+   * - K9
+     - minor
+     - On the RC extraction Q1 rests 3.9 % low at typ (5.436 mA), because
+       the replica's current is 3.8 % low against IREF's 0.9 %. The pmos on
+       PG sit in four rows with their own source straps and columns to
+       VDD33, and a few millivolts of VDD33 drop between the unit pmos and
+       the replica's mirror set the ratio.
+     - None drawn yet. ``iq1_rest`` still holds on that netlist.
+     - The RC hand runs of ``doc/bias_gen_layout.md``; signoff's extraction
+       has capacitance only (K3).
+
 Conduction-angle study
 ----------------------
 

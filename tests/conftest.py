@@ -20,8 +20,15 @@ _saved = {}
 # PCELL CACHE
 # One cache folder outside build/ serves the whole run, in this process and in every CLI call.
 # Each PCell variant is then made by KLayout once per run, and the project's build/pcell is left alone.
+# PCells that make gds has already made are copied in, because each new variant costs a KLayout run of
+# about 5 s and the two blocks use about eighty of them.
 def pytest_configure(config):
     build = Path(tempfile.mkdtemp(prefix="akelay_build_"))
+    made = sorted((ROOT / "build" / "pcell").glob("*.gds"))
+    if made:
+        (build / "pcell").mkdir()
+        for path in made:
+            shutil.copyfile(path, build / "pcell" / path.name)
     _saved.update(build=build, pcell=pcell.BUILD, env=os.environ.get("AKELAY_BUILD"))
     pcell.BUILD = build
     os.environ["AKELAY_BUILD"] = str(build)
@@ -74,11 +81,20 @@ def put_case(case, destination):
     return destination
 
 
-# PA CORE
-# Built once for the run, for the tests that check its current paths
-@pytest.fixture(scope="session")
-def core(tmp_path_factory):
-    stem = tmp_path_factory.mktemp("core") / "pa_core"
-    built = akelay_cli("block", "pa_core", "--out", stem)
+# BLOCKS
+# Each built once for the run, for the tests that check its current paths and rings
+def built_block(tmp_path_factory, name):
+    stem = tmp_path_factory.mktemp(name) / name
+    built = akelay_cli("block", name, "--out", stem)
     assert built.returncode == 0, built.stderr
     return stem
+
+
+@pytest.fixture(scope="session")
+def core(tmp_path_factory):
+    return built_block(tmp_path_factory, "pa_core")
+
+
+@pytest.fixture(scope="session")
+def bias_layout(tmp_path_factory):
+    return built_block(tmp_path_factory, "bias_gen")

@@ -106,8 +106,13 @@ def test_dc_missing_or_garbled_table_fails(tmp_path, case, words):
 
 # BIAS_LOAD
 def write_load(folder, load, vb2, gate=None, vdd33=3.0):
+    """The two sweeps of the deck, each from the point nearest zero outwards."""
     gate = vb2 + 0.75 if gate is None else gate
-    write(folder / "load.txt", {"i-sweep": load, "vb2": vb2, "gate": gate, "vdd33": vdd33})
+    vdd33 = np.broadcast_to(vdd33, np.shape(load))
+    start = int(np.argmin(np.abs(load)))
+    for name, part in (("load_sink.txt", slice(start, None, -1) if start else slice(0, 1)),
+                       ("load_source.txt", slice(start, None))):
+        write(folder / name, {"i-sweep": load[part], "vb2": vb2[part], "gate": gate[part], "vdd33": vdd33[part]})
 
 
 def test_load_shift_over_the_locked_range_and_to_full_drive(tmp_path):
@@ -166,12 +171,28 @@ def test_load_bad_full_current_refused(tmp_path, value):
     assert len(done.stderr.strip().splitlines()) == 1
 
 
-@pytest.mark.parametrize("case, words", [(None, ("load.txt",)), ("load_no_gate.txt", ("no column gate",)),
+@pytest.mark.parametrize("table, sense", [("load_sink.txt", "fall"), ("load_source.txt", "increase")])
+def test_load_sweep_turned_round_fails(tmp_path, table, sense):
+    load = np.linspace(-2e-3, 15e-3, 171)
+    write_load(tmp_path, load, 1.4 - 5 * load)
+    path = tmp_path / table
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header] + rows[::-1]) + "\n")
+    refused(post(tmp_path, "load"), table, f"does not {sense}")
+
+
+@pytest.mark.parametrize("table", ["load_sink.txt", "load_source.txt"])
+@pytest.mark.parametrize("case, words", [(None, ()), ("load_no_gate.txt", ("no column gate",)),
                                          ("load_short_row.txt", ("3 values under 4",))])
-def test_load_missing_or_garbled_table_fails(tmp_path, case, words):
+def test_load_missing_or_garbled_table_fails(tmp_path, table, case, words):
+    load = np.linspace(-2e-3, 15e-3, 171)
+    write_load(tmp_path, load, 1.4 - 5 * load)
+    (tmp_path / table).unlink()
     if case:
-        shutil.copyfile(POST_CASES / case, tmp_path / "load.txt")
-    refused(post(tmp_path, "load"), *words)
+        header, *rows = (POST_CASES / case).read_text().splitlines()
+        rows = rows[::-1] if table == "load_sink.txt" else rows
+        (tmp_path / table).write_text("\n".join([header] + rows) + "\n")
+    refused(post(tmp_path, "load"), table, *words)
 
 
 # BIAS_START

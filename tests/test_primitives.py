@@ -402,3 +402,22 @@ def test_read_refuses_a_netlist_that_is_not_text(small_cell_stem):
     put_case("cell_files/netlist_not_text.spice", small_cell_stem.with_suffix(".spice"))
     with pytest.raises(CellError, match="blk.spice"):
         akelay.read(small_cell_stem)
+
+
+# PARTLY FILLED MIM ARRAYS
+@pytest.mark.parametrize("units, columns", [(3, 2), (5, 3), (7, 3)])
+def test_mim_plates_leave_empty_places_open(units, columns):
+    from akelay import kit
+    from akelay.primitives.mim_array import mim_array
+    made = mim_array(units=units, unit=10.0, columns=columns)
+    pitch = 10.0 + 1.5
+    rows = -(-units // columns)
+    for index in range(units, rows * columns):
+        x, y = (index % columns) * pitch + 5.0, (index // columns) * pitch + 5.0
+        for layer in (kit.TOPMETAL1, kit.METAL5):
+            covering = [polygon for polygon in made.layout.get_polygons(layer=layer[0], datatype=layer[1], depth=0)
+                        if polygon.contain(x, y)]
+            assert not covering, f"{layer} covers the empty place {index}"
+    (px0, py0), (px1, py1) = next(pin["box"] for pin in made.pins if pin["name"] == "PLUS")
+    drawn = made.layout.get_polygons(layer=kit.TOPMETAL1[0], datatype=kit.TOPMETAL1[1], depth=0)
+    assert any(polygon.contain_all((px0, py0), (px1, py0), (px0, py1), (px1, py1)) for polygon in drawn)

@@ -105,6 +105,9 @@ def test_drawn_contacts_match_the_kit_count(cells):
 # STRAPS
 def test_metal2_is_stacked_just_past_two_um_of_metal1():
     assert _strap_levels(2.0) == (["Metal1"], {"Metal1": 1.0}, 2.0)
+    # a small current still gets a strap that one Via1 can land on
+    assert _strap_levels(0.1) == (["Metal1"], {"Metal1": 1.0}, 0.29)
+    assert _strap_levels(0.3) == (["Metal1"], {"Metal1": 1.0}, 0.3)
     levels, shares, width = _strap_levels(2.005)
     assert levels == ["Metal1", "Metal2"]
     assert shares["Metal1"] == pytest.approx(0.088 / (0.088 + 0.110), rel=1e-9, abs=0)

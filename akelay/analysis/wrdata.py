@@ -19,11 +19,11 @@ def _number(token, where, error):
     return value
 
 
-def read(path, scale, unit, error, comments=False):
+def read(path, scale, unit, error, comments=False, falling=False):
     """Line number of the header, lower-case column names and the table of numbers of a file that
     ngspice's wrdata wrote with wr_vecnames and wr_singlescale set. SCALE names the first column, which
-    must rise from row to row, and None takes whatever name ngspice gave it (temp-sweep, i-sweep). With
-    COMMENTS, lines starting with '*' ahead of the header are skipped."""
+    must rise from row to row (fall with FALLING), and None takes whatever name ngspice gave it (temp-sweep,
+    i-sweep). With COMMENTS, lines starting with '*' ahead of the header are skipped."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -56,9 +56,10 @@ def read(path, scale, unit, error, comments=False):
         rows.append([_number(token, f"{path}:{number}", error) for token in tokens])
     table = np.array(rows).reshape(len(rows), len(header))
 
-    steps = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    sense = -1 if falling else 1
+    steps = np.flatnonzero(sense * np.diff(table[:, 0]) <= 0)
     if steps.size:
         number = lines[steps[0] + 2][0]
-        raise error(f"{path}:{number}: {scale} {table[steps[0] + 1, 0]:.15g} {unit} does not increase "
-                    f"from {table[steps[0], 0]:.15g} {unit}")
+        raise error(f"{path}:{number}: {scale} {table[steps[0] + 1, 0]:.15g} {unit} does not "
+                    f"{'fall' if falling else 'increase'} from {table[steps[0], 0]:.15g} {unit}")
     return header_number, names, table

@@ -41,10 +41,22 @@ def mim_array(units=16, unit=30.0, columns=None, name=None):
               if (polygon.layer, polygon.datatype) == kit.TOPMETAL1]
     inset = kit.snap(min(min(box[0][0], box[0][1]) for box in plates))
     top = ((inset, inset), (width - inset, height - inset))
-    cell.rect(kit.TOPMETAL1, top)
     bottom = ((-MARGIN, -MARGIN), (width + MARGIN, height + MARGIN))
-    cell.rect(kit.METAL5, bottom)
-    cell.pin("PLUS", "TopMetal1", top)
+    # a short last row leaves its empty places uncovered, where plates would need slits
+    full_rows, last = divmod(units, columns)
+    pinned = top
+    if last:
+        lower_top = kit.snap((full_rows - 1) * pitch + unit)
+        upper_x = kit.snap((last - 1) * pitch + unit)
+        pinned = ((inset, inset), (width - inset, lower_top - inset))
+        cell.rect(kit.TOPMETAL1, pinned)
+        cell.rect(kit.TOPMETAL1, ((inset, lower_top - inset), (upper_x - inset, height - inset)))
+        cell.rect(kit.METAL5, ((-MARGIN, -MARGIN), (width + MARGIN, lower_top + MARGIN)))
+        cell.rect(kit.METAL5, ((-MARGIN, lower_top), (upper_x + MARGIN, height + MARGIN)))
+    else:
+        cell.rect(kit.TOPMETAL1, top)
+        cell.rect(kit.METAL5, bottom)
+    cell.pin("PLUS", "TopMetal1", pinned)
     cell.pin("MINUS", "Metal5", ((-MARGIN, -MARGIN), (width + MARGIN, -1.0)))
     cell.plates = {"PLUS": top, "MINUS": bottom}
     cell.capacitance_f = units * unit_capacitance_f(unit)

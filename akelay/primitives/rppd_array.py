@@ -90,10 +90,11 @@ def _heads(device):
 
 def _strap_levels(current_ma):
     """Metal levels of a strap that carries CURRENT_MA along it, their shares and the strap's width."""
-    alone = route.strap_width(current_ma, "Metal1")
+    row = kit.snap(kit.VIA_SIZE["Via1"] + 2 * max(kit.VIA_ENCLOSURE["Via1"]))
+    # never narrower than one Via1 row, so that a block can land on the pin
+    alone = max(route.strap_width(current_ma, "Metal1"), row)
     if alone <= STACK_ABOVE + 1e-9:
         return ["Metal1"], {"Metal1": 1.0}, alone
-    row = kit.VIA_SIZE["Via1"] + 2 * max(kit.VIA_ENCLOSURE["Via1"])
     width = max(max(route.strap_width(current_ma * STACK_SHARE[metal], metal) for metal in STACK_SHARE), row)
     return ["Metal1", "Metal2"], dict(STACK_SHARE), kit.snap(width)
 

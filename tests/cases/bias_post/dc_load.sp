@@ -11,8 +11,11 @@ set wr_vecnames
 dc temp -40 85 1
 let iq1 = -i(V1)
 wrdata dc_temp.txt iq1
-dc Iload -2m 15m 0.1m
+dc Iload 0 -2m -0.1m
 let gate = v(vb2) + 0.75
-wrdata load.txt vb2 gate vdd33
+wrdata load_sink.txt vb2 gate vdd33
+dc Iload 0 15m 0.1m
+let gate = v(vb2) + 0.75
+wrdata load_source.txt vb2 gate vdd33
 .endc
 .end

@@ -13,7 +13,7 @@ We have six primitives and two blocks so far:
 | `mirror` | sg13_hv units on a common gate, source and body, one drain per entry of `--units`, the reference (D0) placed symmetric about the middle | G, D0 to Dn, S, B (B as for `mos_pair`); the block ties D0 to G for a diode reference |
 | `guard_ring` | a closed ptap ring, or an ntap ring with NWell under it, on Metal1 around a cell written before | the inner cell's ports, plus the ring's net |
 | `pa_core` (block) | the cascode PA core, Q1 and Q2 stacked in a ptap ring, with its input side (CIN, RT, C1), C2, CPA and the output damping (RD, and the RS-CS snubber) | RFIN, VT, VB2, RFOUT, VPA, GND |
-| `bias_gen` (block, schematic only) | the bias generator: bandgap and reference current, the npn13G2v replica of Q1 with the VT buffer, and the class-AB VB2 buffer (`doc/bias_gen.md`); `python -m akelay schematic bias_gen --out FILE` writes its netlist from the primitives' own subcircuits, and its layout is not drawn yet | VDD33, VPA, VT, VB2, GND |
+| `bias_gen` (block) | the bias generator: bandgap and reference current, the npn13G2v replica of Q1 with the VT buffer, and the class-AB VB2 buffer (`doc/bias_gen.md`), drawn from the primitives in ptap and ntap rings and wired by a track router (`akelay/router.py`, `doc/bias_gen_layout.md`) | VDD33, VPA, VT, VB2, GND |
 
 The nmos cells leave B without a pin, so they pass signoff's LVS only inside a ring. A ring tied to a port that the inner cell also pins makes two pieces of that net, which the block joins.
 
@@ -22,7 +22,7 @@ The nmos cells leave B without a pin, so they pass signoff's LVS only inside a r
 A new machine needs two commands, run from the repository root:
 
 ```
-make        # builds build/pa_core and runs the full sign-off
+make        # builds build/pa_core and build/bias_gen and runs the full sign-off
 make test   # runs the unit tests, then the same build and sign-off, then prints the open items
 ```
 
@@ -42,13 +42,14 @@ The following must already be on the machine:
 | target | action |
 | --- | --- |
 | `all` (default) | set-up, `current`, `extracted`, then `signoff run signoff/pa.toml` |
-| `gds` | `python -m akelay block pa_core --out build/pa_core`, which writes `build/pa_core.gds`, `.spice` and `.pins.json`, and `python -m akelay schematic bias_gen --out build/bias_gen.spice`, which signoff compares with `views/bias_gen.spice` |
+| `gds` | `python -m akelay block pa_core --out build/pa_core` and `python -m akelay block bias_gen --out build/bias_gen`, which write each block's `.gds`, `.spice` and `.pins.json`; signoff compares the two netlists with `views/` |
 | `current` | `gds`, then `python -m akelay check current build/pa_core --pending signoff/pending --currents views/pa_core.currents.json` |
 | `terminals` | `gds`, then the series resistance of every HBT terminal out to its port, also written to `build/pa_core.terminals.json` |
+| `rings` | `gds`, then `python -m akelay check rings` on `build/bias_gen` and on `build/pa_core` (`--devices hbt,mos`, because RT, RS and RD sit outside the core's ring) |
 | `extracted` | `terminals`, then Magic's extraction (`signoff extract signoff/pa.toml pa_core -D netlist=`) and `python -m akelay netlist series`, which adds a resistor in series with every HBT terminal and writes `build/pa_core.series.spice`, the netlist that the benches simulate |
 | `drc`, `lvs`, `pex` | `gds` (`extracted` for `pex`), then the one sign-off group (`--only drc` and so on) |
 | `unit` | set-up, then the pytest tests alone |
-| `test` | set-up, `pytest -q tests`, `current`, `extracted`, the full sign-off, then `signoff/pending`; a missing pending list fails it |
+| `test` | set-up, `pytest -q tests`, `current`, `rings`, `extracted`, the full sign-off, then `signoff/pending`; a missing pending list fails it |
 | `clean` | removes `build/` (the venv is kept) |
 
 ## Sign-off
@@ -97,6 +98,7 @@ PCells are made once per parameter set and kit version (a hash of the kit's PCel
 ```
 python -m akelay check current build/pa_core --pending signoff/pending [--levels] [--currents FILE]
 python -m akelay check terminals build/pa_core --json build/pa_core.terminals.json
+python -m akelay check rings build/bias_gen [--substrate GND] [--devices mos,hbt,resistor]
 ```
 
 `check current` reads the GDS and the current paths stored in the pin file. It holds the mean current of every level (contacts and vias per level, metal widths across each path) to the DC limits of the process specification, Section 2.15, and prints the largest DC current per device that each drawn path carries. A strap's narrowest width is found exactly from the vertex coordinates of its merged shapes, 45-degree edges included. The specification gives no RMS limit, so the RMS current at full drive (`current_paths.rms`, per terminal, or per path where an item names its own figure) is printed beside the mean and not held, and `not given` stands where the pin file has none. `--levels` prints every level.
@@ -105,11 +107,13 @@ The pin file's currents are the generator's own. `pa_core` writes them as 1.25 t
 
 An item that fails is OPEN if a row `CELL:em:ITEM` of the pending list covers it, and FAIL otherwise. A block may also file single levels under a wider row of the pending list, which each of them names in the pin file (`listed_as`). `pa_core` files Q2's base contacts and fingers so under `unbuilt:check:strap_current`. Such a filing opens the item only when every failing level of the item is filed and its row is on the list, so a failing level of Q1's base in the same item still fails the check. Rows are matched as signoff matches them (`*` in CELL and ITEM, and a row without ITEM covers the whole cell). A row of the cell that names no item fails, and so does a row under which every item holds. The command exits 1 on FAIL. It exits 2 when it cannot run, for example on a missing file or pending list, a garbled path, an axis other than x or y, or a current, share, box or weight that is not a finite positive number. `check terminals` adds up, for each HBT terminal, the via resistance over the via count and the sheet resistance over the squares of every level that akelay draws, out to the port, with each strap's squares integrated over its drawn width.
 
+`check rings` reads the GDS alone and finds the rings that must exist from the devices drawn in it, so a ring dropped from a generator cannot drop its own requirement. A MOS is gate poly over diffusion, and it is a pmos when its channel lies in NWell. An HBT is the emitter windows inside one TRANS marker, and a resistor is one PolyRes shape. Each device of the groups that `--devices` names (all three by default) needs a closed ptap ring on the substrate net (`--substrate`, GND by default) around it, and a pmos also needs a closed ntap ring on the NWell that holds its channel. Devices of the other groups are counted and not held. A ring is closed when both its tap diffusion and the Metal1 over it go all the way round, tied when every point of it lies within 0.4 um of a contact under that Metal1, and connected when its metal reaches a label of the top cell through the vias. Loops of tap diffusion without any contact, such as the frame that the kit's npn PCells draw around each device, are counted and not taken for rings. The command prints a line for every ring and for every device that no closed ring holds. It exits 1 when a device is not held or a ring that holds one fails, and 2 on a missing or unreadable GDS, a GDS without the named cell, a layout without devices, or an unknown device group. The planted fault `bias_ring_dropped` of `signoff/pa.toml` leaves the ring around the bias mirror (the replicas Q3 and Q4) out of the generator, and signoff runs this command on the faulted build, which must print `no ptap ring`.
+
 ## Benches and tools
 
 `benches/pa_sp.sp` is a sign-off bench. It runs on the extracted core at every corner and carrier, and its post script `benches/pa_sp_post.py` prints `mu_min` (0.2 to 28 GHz), its frequency and `s11_db` (`doc/pa_sp.md`). `python -m akelay.analysis.network --cout-ff C [--input-ohm R,X] --out benches/pa_network.inc` sizes the off-chip network (Power Amplifiers, Eq. 16.5 and 16.9, Table 16.2, last row) for the core's output capacitance, and the series input inductor for its input impedance. `python -m akelay.analysis.conduction --angle A [--swing S] [--backoff-db DB] [--harmonic N]` prints the DC current, the fundamental, the efficiency and the harmonics of a clipped cosine collector current (Power Amplifiers, Eq. 16.3 and 16.4), and `--sweep` prints Figure 16.2b and plots it into `build/conduction_angle.png`. `python -m akelay netlist series EXTRACTED TERMINALS --out OUT` writes a copy of an extracted pa_core with a resistor in series with every HBT terminal, and `make extracted` runs it. The devices of Q1 and of Q2 in the netlist and the entries of the terminal file must pair one to one, numbered from 0 along each transistor, and the devices of a transistor must share their nets. Any other netlist or file is refused, which catches a netlist and a terminal file from different builds.
 
-The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the schematic of `bias_gen` with the extracted core as its load at every corner, and their post script `benches/bias_post.py` (`dc`, `load --full-ma X`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
+The bias benches `benches/bias_dc.sp`, `bias_load.sp`, `bias_start.sp` and `bias_step.sp` are sign-off benches too. They run the extraction of `bias_gen` (Magic's, with capacitance only, see `bias_gen:extraction:rc` in `signoff/pending`) with the extracted core as its load at every corner. `bias_load` sweeps the load from zero to 2 mA sunk and from zero to 15 mA sourced, because the operating point at 2 mA sunk does not converge from scratch on the extraction. Their post script `benches/bias_post.py` (`dc`, `load --full-ma X`, `start`, `step`) reads the decks' wrdata tables and prints `iq_spread_pct`, `vb2_shift_mv`, `vb2_shift_full_mv`, `vb2_headroom_v`, `iq_settled_pct`, `vb1_overshoot_pct`, `vb2_overshoot_pct`, `vb2_full_overshoot_pct`, `tau_slow_ns` and each case's own figures (`doc/bias_gen.md`). Overshoot is the first swing past the settled value after the largest deviation from it, over that deviation (`akelay/analysis/response.py`), and a response that moves less than 0.1 mV is left out of the worst figures and named on stderr.
 
 `pa_tran` and `pa_settle` are sign-off benches that signoff runs as commands (`benches/pa_tran.py` and `benches/pa_tran.py settle`) once for each corner, carrier and mismatch sample, on the extracted core with ideal bias sources at VT and VB2 (`doc/pa_tran.md`). `pa_tran` first runs `benches/pa_tran_sweep.sp`, a drive staircase at T/100, and interpolates the drives that give +9.45 and +10 dBm of output. It then runs `benches/pa_tran.sp` once for every drive level (-20 and -15 dBm, the two drives found, 0 dBm and +8 dBm available) at T/200 and at T/400, half as many at once as the run may use cores and at most four. A level counts only when VT, VB1 and VB2 move by 0.1 mV or less and the mean VPA current by 0.5 % or less between two 10-period windows three times 9 ns apart. A level that does not settle gives no figure, so the rows that read it fail as not measured, and a failed simulation, a garbled table or ammeters that disagree with the bench's sources end the command with exit 1. It prints every figure of the specification held by the time-step rule, with both steps, f* and the correction. A mismatch sample runs the +9.45 dBm level and rated drive at T/200 only and carries the step difference of the typical corner and 2.44 GHz from `benches/pa_tran_steps.json`, which `python benches/pa_tran.py record FILE` writes from a typical run's `pa_tran.json`, and the rows `carried_pout` and `carried_pae` hold how far that file has drifted from the design. `pa_settle` switches full drive on from rest and prints the slowest time constant of VB1, the VPA current and the base currents (`tau_slow_ns`), which the row `settle_tau` holds to the 9 ns that the windows are set for. `python tools/pa_datasheet.py` writes `doc/pa_core.md` from a signoff run folder (`--run`, default `build/signoff/pa`).
 
@@ -127,4 +131,4 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), the measurements of pa_tran (a synthetic waveform and a PAE worked by hand, drifts just past the settling limits, a Pout curve that peaks at 9.4 dBm, the interpolation of the drive levels in both orders, ngspice's own Fourier table, the ammeters against the sources and broken tables) and of the datasheet generator, the collector of pa_tran's currents (on hand-made run folders, and on broken ones) and the current check at those currents (one terminal just past and just under what a drawn level holds, and broken currents files), and the structure of the bias generator's netlist. Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 172 s for 1443 tests (one of them an expected failure, a listed miss) in `.ci/run` on a clean clone held to 2 cores of an 8-core machine (2026-12-24, commit 7faa47a), where the whole `.ci/run` took 2652 s (`doc/pa_tran.md`, Run time).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), the measurements of pa_tran (a synthetic waveform and a PAE worked by hand, drifts just past the settling limits, a Pout curve that peaks at 9.4 dBm, the interpolation of the drive levels in both orders, ngspice's own Fourier table, the ammeters against the sources and broken tables) and of the datasheet generator, the collector of pa_tran's currents (on hand-made run folders, and on broken ones) and the current check at those currents (one terminal just past and just under what a drawn level holds, and broken currents files), the structure of the bias generator's netlist, the ring check (gaps of one grid step, contacts that stop, a cut link to the label, devices just inside and outside, the bias generator and its planted fault) and the track router (spacing at and just under the rule, a fenced pin). Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 172 s for 1443 tests (one of them an expected failure, a listed miss) in `.ci/run` on a clean clone held to 2 cores of an 8-core machine (2026-12-24, commit 7faa47a), where the whole `.ci/run` took 2652 s (`doc/pa_tran.md`, Run time).

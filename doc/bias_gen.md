@@ -1,6 +1,6 @@
 # Bias generator
 
-The bias generator sets Q1's rest current from a replica and holds VB2 at Q2's base. It runs from VDD33 with sg13_hv devices, and the two followers that feed the core take their current from VPA. `akelay/blocks/bias_gen.py` builds it from the primitives, and `python -m akelay schematic bias_gen` writes its netlist (`views/bias_gen.spice`). The layout is not drawn yet, so signoff holds its rows on this schematic, with the extracted PA core as its load.
+The bias generator sets Q1's rest current from a replica and holds VB2 at Q2's base. It runs from VDD33 with sg13_hv devices, and the two followers that feed the core take their current from VPA. `akelay/blocks/bias_gen.py` builds it from the primitives, and `python -m akelay block bias_gen` writes its layout and its netlist (`views/bias_gen.spice`). The figures on this page are those of the schematic, with the extracted PA core as its load. The layout, and the same rows on its extraction, are in `doc/bias_gen_layout.md`.
 
 | Port | Use |
 | --- | --- |
@@ -28,9 +28,9 @@ Every pmos sits on its own source or on VDD33, and no subcircuit carries `m=`. `
 
 ## Results
 
-`.ci/run` on a clean clone of commit 09fee7b, 2026-12-23 (`signoff run signoff/pa.toml` inside `make test`, on the extraction `build/pa_core.series.spice` from `make extracted`). The same figures came from a run in the checkout before the last change of `bias_start`'s options. The rows are measured on this schematic and are met there. They stay listed in `signoff/pending` only because the layout is missing.
+`.ci/run` on a clean clone of commit 09fee7b, 2026-12-23 (`signoff run signoff/pa.toml` inside `make test`, on the extraction `build/pa_core.series.spice` from `make extracted`). The same figures came from a run in the checkout before the last change of `bias_start`'s options. The rows are measured on this schematic and are met there.
 
-The locked bias rows are all relative, so an RREF drawn 10 % long passes every one of them. `signoff sim signoff/pa.toml bias_dc --corner typ` on a copy of the project with RREF's segments at 22.43 um instead of 20.39 um gave Q1's rest current as 5.176 mA against 5.657 mA (-8.5 %) on 2026-12-23. Four spec rows of our own in `signoff/pa.toml` hold the absolute figures that the PA depends on, at every corner unless named: `iq1_rest` (Q1's rest current within 5 % of 5.67 mA, at typ only, because 5.67 mA is the design value there), `idd33_budget` (2 mA at most, the VDD33 budget that the PAE row charges), `vb2_headroom` (0.3 V at least) and `vb2_sink_full` (50 mV at most). Their limits are in the table. `.ci/run` on a clean clone of commit 3d70f3c (2026-12-23, the signoff run inside `make test`) held all four on this schematic (`ROW/schematic` passes) with the figures of the table, 5.657 mA at typ, 0.981 mA at bs, 0.414 V at ws and 0.231 mV at ws at worst. Each row fails for want of a layout, like the locked ones, and its pending row starts with 'tool:' because signoff's lock check refuses any other pending row for a spec row that is not on the locked list.
+The locked bias rows are all relative, so an RREF drawn 10 % long passes every one of them. `signoff sim signoff/pa.toml bias_dc --corner typ` on a copy of the project with RREF's segments at 22.43 um instead of 20.39 um gave Q1's rest current as 5.176 mA against 5.657 mA (-8.5 %) on 2026-12-23. Four spec rows of our own in `signoff/pa.toml` hold the absolute figures that the PA depends on, at every corner unless named: `iq1_rest` (Q1's rest current within 5 % of 5.67 mA, at typ only, because 5.67 mA is the design value there), `idd33_budget` (2 mA at most, the VDD33 budget that the PAE row charges), `vb2_headroom` (0.3 V at least) and `vb2_sink_full` (50 mV at most). Their limits are in the table. `.ci/run` on a clean clone of commit 3d70f3c (2026-12-23, the signoff run inside `make test`) held all four on this schematic (`ROW/schematic` passes) with the figures of the table, 5.657 mA at typ, 0.981 mA at bs, 0.414 V at ws and 0.231 mV at ws at worst.
 
 | Figure | Limit | typ | ws | bs |
 | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # PA core layout
 
-The layout of the PA core holds the cascode of Power Amplifiers, Section 16.8, with le = 5 um devices (design review R1), the VB2 decoupling C2, the VPA decoupling CPA, the input side (CIN, RT and C1) and the output damping (RD and the RS-CS snubber). The input side and the damping are described, with the runs that sized them, in the note on the small-signal bench beside this one (doc/pa_sp.md). The bias generator is not drawn yet, so VT and VB2 are pins for now. `python -m akelay block pa_core --out build/pa_core` (or `make gds`) writes the layout and its netlist side by side, and the committed netlist `views/pa_core.spice` is held equal to the built one by the rebuilt check.
+The layout of the PA core holds the cascode of Power Amplifiers, Section 16.8, with le = 5 um devices (design review R1), the VB2 decoupling C2, the VPA decoupling CPA, the input side (CIN, RT and C1) and the output damping (RD and the RS-CS snubber). The input side and the damping are described, with the runs that sized them, in the note on the small-signal bench beside this one (doc/pa_sp.md). The bias generator is laid out as a block of its own (doc/bias_gen_layout.md) and is not placed in the core yet, so VT and VB2 are pins for now. `python -m akelay block pa_core --out build/pa_core` (or `make gds`) writes the layout and its netlist side by side, and the committed netlist `views/pa_core.spice` is held equal to the built one by the rebuilt check.
 
 ## Ports
 
