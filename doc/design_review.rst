@@ -679,9 +679,13 @@ run on its extraction (``doc/bias_gen_layout.md``), with the runs of
        GND pin on a track far away. On the RC extraction VT sat 4.4 mV above
        VB1 and Q1 rested at 6.259 mA against 5.657 mA on the schematic, past
        ``iq1_rest``.
-     - Each OTA reads its follower's source strap on a wire of its own (VT
-       and VB2), and GND is pinned on the replica's emitter strap. On the RC
-       extraction VT now sits 0.15 mV below VB1.
+     - Each OTA reads the middle of its follower's source strap on a wire of
+       its own (VT and VB2), which the rest of the net keeps its spacing
+       from, the port is pinned on that spot, and GND is pinned on the
+       replica's emitter strap. While the rest of VB2 could still touch the
+       sense wire, VB2 moved 14 to 16 mV from 2 mA sunk to 2 mA sourced on
+       the RC extraction; now 2.75 mV at typ, and VT sits 0.12 mV below
+       VB1.
      - ``iq1_rest`` in the signoff run, where the extraction has capacitance
        only (K3), so CI does not see wiring resistance; the RC figures of
        ``doc/bias_gen_layout.md`` are hand runs.
@@ -749,11 +753,12 @@ run on its extraction (``doc/bias_gen_layout.md``), with the runs of
        ``tests/test_rings.py``, a listed miss (strict xfail).
    * - K9
      - minor
-     - On the RC extraction Q1 rests 3.9 % low at typ (5.436 mA), because
+     - On the RC extraction Q1 rests 3.8 % low at typ (5.440 mA), because
        the replica's current is 3.8 % low against IREF's 0.9 %. The pmos on
        PG sit in four rows with their own source straps and columns to
-       VDD33, and a few millivolts of VDD33 drop between the unit pmos and
-       the replica's mirror set the ratio.
+       VDD33, so a few millivolts of VDD33 drop between the unit pmos and
+       the replica's mirror would set the ratio (the drop itself was not
+       measured).
      - None drawn yet. ``iq1_rest`` still holds on that netlist.
      - The RC hand runs of ``doc/bias_gen_layout.md``; signoff's extraction
        has capacitance only (K3).

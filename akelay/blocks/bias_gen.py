@@ -270,6 +270,7 @@ LANDING_MA = {("MN11", "D0"): 4.7, ("MN15", "D0"): 4.7, ("MP12", "S"): 2.5, ("MP
 TRACK_WIDTH = {"VPA": 2.4, "VB2": 1.3, "GND": 2.2, "VDD33": 1.0}
 SENSED = {"VT": ("MN11.S", "MP8.G1"), "VB2": ("MN15.S", "MP10.G1")}
 KELVIN_GAP = 2.0
+PORT_HALF = 2.0      # half the width of the VB2 and VT pins on the middle of their straps
 TAB = 3.0            # TopMetal1 tab of a capacitor's top plate, and the stack under it
 TAB_CLEAR = 1.5      # from the tab's stack to the Metal5 sheet
 SHORT_PIN = 3.0
@@ -337,17 +338,27 @@ def _wire(cell, records, at, rings):
     wiring = router.Router(cell, obstacles, ((x0, y0 - 10.0), (x1, y1 + 10.0)), pins)
     # KELVIN SENSE: each buffer's OTA reads its output on the follower's own strap, on a wire of its own,
     # so that the bias sink's current on that net sets no offset
+    # The port is pinned on the middle of the strap, where the OTA reads it, so the strap's own drop to the
+    # load lies inside the loop.
     for net, (output, sense) in SENSED.items():
         members = terminals[net]
         out = next(terminal for terminal in members if terminal.label == output)
         gate = next(terminal for terminal in members if terminal.label == sense)
+        others = [terminal.centre()[0] for terminal in members if terminal not in (out, gate)]
         (ox0, oy0), (ox1, oy1) = out.box
-        split = kit.snap(ox0 + (ox1 - ox0) / 3)
-        near_left = gate.centre()[0] < (ox0 + ox1) / 2
-        read = ((ox0, oy0), (split, oy1)) if near_left else ((kit.snap(ox1 - (ox1 - ox0) / 3), oy0), (ox1, oy1))
-        rest = ((kit.snap(split + KELVIN_GAP), oy0), (ox1, oy1)) if near_left else \
-            ((ox0, oy0), (kit.snap(ox1 - (ox1 - ox0) / 3 - KELVIN_GAP), oy1))
+        third = (ox1 - ox0) / 3
+        read = ((kit.snap(ox0 + third), oy0), (kit.snap(ox1 - third), oy1))
+        if sum(others) / len(others) < (ox0 + ox1) / 2:
+            rest = ((ox0, oy0), (kit.snap(ox0 + third - KELVIN_GAP), oy1))
+        else:
+            rest = ((kit.snap(ox1 - third + KELVIN_GAP), oy0), (ox1, oy1))
+        before = {metal: len(obstacles.nets[metal]) for metal in obstacles.nets}
         wiring.route(net, [router.Terminal(net, out.metal, read, label=f"{output} sense"), gate])
+        # the rest of the net keeps its spacing from the sense wire, which must not carry its current
+        for metal, count in before.items():
+            obstacles.nets[metal][count:] = [f"{net} sense" if owner == net else owner
+                                             for owner in obstacles.nets[metal][count:]]
+            obstacles.arrays.pop(metal, None)
         members.remove(gate)
         members[members.index(out)] = router.Terminal(net, out.metal, rest, out.current_ma, label=output)
 
@@ -375,9 +386,14 @@ def _wire(cell, records, at, rings):
         child = next(child for record, child, _ in records if record == name)
         return _moved(child.straps[port], at[name])
 
+    def middle(box):
+        (x0, y0), (x1, y1) = box
+        centre = kit.snap((x0 + x1) / 2)
+        return ((kit.snap(centre - PORT_HALF), y0), (kit.snap(centre + PORT_HALF), y1))
+
     cell.pin("VPA", "Metal2", strap("MN15", "D0"))
-    cell.pin("VB2", "Metal2", strap("MN15", "S"))
-    cell.pin("VT", "Metal2", strap("MN11", "S"))
+    cell.pin("VB2", "Metal2", middle(strap("MN15", "S")))
+    cell.pin("VT", "Metal2", middle(strap("MN11", "S")))
     (tx0, ty0), (tx1, ty1) = wiring.tracks["VDD33"][0]
     cell.pin("VDD33", "Metal4", ((tx0, ty0), (kit.snap(tx0 + 4.0), ty1)))
     # GND is pinned on the replica's emitter, the point that Q1's emitters must share for its current to hold

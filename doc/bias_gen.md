@@ -60,7 +60,7 @@ The worst `vb1_overshoot_pct` comes from VT after the 30 uA step at VB1, where V
 
 ## Mismatch
 
-The stretch row `iq_mismatch` reads 12.7 % (sigma over mean of 30 samples at typ) against 3 %, and it is out of reach with this kit. The kit's HBT mismatch gives every npn13G2v instance an area factor of sigma 10 % whatever its size (`qarea` in the kit's HBT mismatch library). The replica is one instance and Q1 is four, so their ratio alone has a sigma of about 11.2 % by hand, and Q1's own four instances give 5 % even against a perfect replica. We have not split the simulated 12.7 % by source.
+The stretch row `iq_mismatch` reads 12.7 % (sigma over mean of 30 samples at typ) against 3 %, and it is out of reach with this kit. The kit's HBT mismatch gives every npn13G2v instance an area factor of sigma 10 % whatever its size (`qarea` in the kit's HBT mismatch library). The replica is one instance and Q1 is four, so their ratio alone has a sigma of about 11.2 % by hand, and Q1's own four instances give 5 % even against a perfect replica. We have not split the simulated 12.7 % by source. On the extraction of the layout the row reads 18.5 % (`doc/bias_gen_layout.md`).
 
 ## Loop stability
 

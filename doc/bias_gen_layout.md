@@ -25,7 +25,7 @@ Columns and tracks are 0.3 um wide with one via. The landings that carry more th
 
 Two rules of the wiring come from the extraction:
 
-- Each buffer's OTA reads its output on the follower's own source strap, on a wire of its own. With one shared wire, the 200 uA that the nmos bias line sinks from VT set VT 4.4 mV above VB1 on the RC extraction, and Q1 rested at 6.259 mA instead of 5.657 mA.
+- Each buffer's OTA reads its output on the middle of the follower's source strap, on a wire of its own that the rest of the net keeps its spacing from, and the port is pinned on that same spot. With one shared wire, the 200 uA that the nmos bias line sinks from VT set VT 4.4 mV above VB1 on the RC extraction, and Q1 rested at 6.259 mA instead of 5.657 mA. While the router still let the rest of VB2 touch the sense wire, the pull-down's current ran along it and VB2 moved by 14 to 16 mV from 2 mA sunk to 2 mA sourced on the RC extraction, against 2.75 mV now.
 - GND is pinned on the replica's emitter strap. Q1's rest current follows the replica's emitter potential at about 4 % per mV, so the level above must join Q1's emitters to the block at this point.
 
 ## Pins
@@ -36,17 +36,17 @@ Every port is a pin shape and a label on metal in the top cell.
 | --- | --- | --- |
 | VDD33 | Metal4 | left end of the VDD33 track above the pmos rows |
 | VPA | Metal2 | drain strap of the VB2 follower (MN15) |
-| VT | Metal2 | source strap of the VT follower (MN11) |
-| VB2 | Metal2 | source strap of the VB2 follower (MN15) |
+| VT | Metal2 | middle of the source strap of the VT follower (MN11), where its OTA reads it |
+| VB2 | Metal2 | middle of the source strap of the VB2 follower (MN15), where its OTA reads it |
 | GND | Metal3 | emitter strap of the replica of Q1 (Q3) |
 
-VPA, VB2 and VT sit on the followers' straps because those straps already carry the full-drive currents, which the level above must take from there on wide metal.
+VPA, VB2 and VT sit on the followers' straps because those straps already carry the full-drive currents, which the level above must take from there on wide metal. VB2 and VT are 4 um wide, so that the level above joins them where the loops hold them.
 
 ## Extraction
 
 signoff extracts the block with capacitance only. Magic's resistance extraction puts thousands of resistors of 7 kohm to 1.1 Mohm between pieces of GND that the layout joins by metal and ptap rings, and `bias_start` stops on that netlist (`bias_gen:extraction:rc` in `signoff/pending`). The DC benches run on the RC netlist by hand (`-D bias_parasitics=rc`), and their figures are below.
 
-The table holds the bias rows on the extraction that signoff simulates, beside the schematic figures of `doc/bias_gen.md`, at typ, ws and bs. The extraction's figures come from `signoff run signoff/pa.toml` in the checkout on 2026-12-24 (05:33 to 06:00 UTC, SIGNOFF PASS on the last line, before the KLU option left `bias_dc` and `bias_load`, which changes the solver and no figure). The schematic's come from the run of `doc/bias_gen.md`.
+The table holds the bias rows on the extraction that signoff simulates, beside the schematic figures of `doc/bias_gen.md`, at typ, ws and bs. The extraction's figures come from `signoff run signoff/pa.toml` in the checkout on 2026-12-24, started at 06:31 UTC on the final layout of this note (22 of 22 spec items and 5 of 5 faults passed, SIGNOFF PASS on the last line). The schematic's come from the run of `doc/bias_gen.md`.
 
 | Figure | Limit | Schematic typ / ws / bs | Extraction typ / ws / bs |
 | --- | --- | --- | --- |
@@ -56,26 +56,29 @@ The table holds the bias rows on the extraction that signoff simulates, beside t
 | `vb2_shift_mv` | 50 mV (`vb2_sink`) | 0.047 / 0.130 / 0.022 | 0.047 / 0.130 / 0.022 |
 | `vb2_shift_full_mv` | 50 mV (`vb2_sink_full`) | 0.061 / 0.231 / 0.032 | 0.061 / 0.231 / 0.032 |
 | `vb2_headroom_v` | 0.3 V (`vb2_headroom`) | 0.741 / 0.414 / 1.056 | 0.741 / 0.414 / 1.056 |
-| `vb1_overshoot_pct` | 20 % (`vb1_step`) | 10.8 / 6.8 / 14.0 | 10.3 / 6.4 / 17.4 |
-| `vb2_overshoot_pct` | 20 % (`vb2_step`) | 1.5 / 0.3 / 3.8 | 3.6 / 1.9 / 5.8 |
+| `vb1_overshoot_pct` | 20 % (`vb1_step`) | 10.8 / 6.8 / 14.0 | 10.4 / 6.4 / 17.4 |
+| `vb2_overshoot_pct` | 20 % (`vb2_step`) | 1.5 / 0.3 / 3.8 | 3.6 / 1.9 / 5.9 |
 | `iq_settled_pct` | 95 to 105 % (`bias_start`) | 99.99 / 99.99 / 99.99 | 99.99 / 99.99 / 99.99 |
+| `iq_mismatch`, sigma over mean of 30 samples at typ | 3 % (stretch) | 12.7 | 18.5 |
 
-At DC the extraction adds only capacitance, so its DC figures equal the schematic's to the last digit printed. The capacitance moves the loops: VT's overshoot after the step at VB1 rises from 14.0 to 17.4 % at bs, 2.6 points inside its row, and VB2's from 3.8 to 5.8 %. The stretch row `iq_mismatch` was not measured in that run, because 4 of its 30 samples failed their temperature sweep with KLU (design review K4). The same four decks without KLU ran through by hand.
+At DC the extraction adds only capacitance, so its DC figures equal the schematic's to the last digit printed. The capacitance moves the loops: VT's overshoot after the step at VB1 rises from 14.0 to 17.4 % at bs, 2.6 points inside its row, and VB2's from 3.8 to 5.9 %. The stretch row `iq_mismatch` reads 18.5 % against 12.7 % on the schematic, with Q1's rest current from 4.24 to 8.24 mA over the 30 samples. We have not traced the difference. In an earlier run with KLU in `bias_dc`, 4 of the 30 samples failed their temperature sweep (design review K4).
 
 `make` and `make test` run these benches with `bias_start` at a largest step of 5 us, which gave the same figures as 1 us at typ in 3 min 55 s against 9 min 22 s. `bias_step` keeps its 0.5 ns step. At 1 and 2 ns VT's overshoot read 11.4 and 12.4 % at typ against 10.3 %, so a coarser step would move a binding figure.
 
 ## On the RC extraction
 
-Run by hand on 2026-12-24 with the decks of `signoff sim signoff/pa.toml bias_dc -D bias_parasitics=rc`, without KLU. Probes in the unit pmos on PG and in the replica's collector give IREF and the replica's current at typ.
+Run by hand on 2026-12-24 with the decks of `signoff sim signoff/pa.toml bias_dc -D bias_parasitics=rc`, without KLU. The typ column is the final layout. The ws and bs columns and the probes (in the unit pmos on PG and in the replica's collector) ran on the layout before the sense wires were kept apart from the rest of their nets, which leaves the DC figures at typ within 0.004 mA and 2.2 mV (VB2) of the final ones.
 
 | Figure | Schematic typ | RC typ | RC ws | RC bs |
 | --- | --- | --- | --- | --- |
-| `iq1_ma` | 5.657 | 5.436 | 4.984 | 5.848 |
+| `iq1_ma` | 5.657 | 5.440 | 4.984 | 5.848 |
 | IREF (uA) | 25.97 | 25.73 | | |
 | Replica current (uA) | 388.6 | 373.8 | | |
-| VT (V) | 0.78349 | 0.78230 | 0.73276 | 0.83980 |
+| VT (V) | 0.78349 | 0.78232 | 0.73276 | 0.83980 |
 | VB1 (V) | 0.78351 | 0.78244 | 0.73290 | 0.83995 |
-| VB2 (V) | 1.4002 | 1.3973 | 1.3457 | 1.4586 |
-| VBG (V) | 1.1097 | 1.1059 | 1.1228 | 1.0891 |
+| VB2 (V) | 1.4002 | 1.3951 | 1.3457 | 1.4586 |
+| VBG (V) | 1.1097 | 1.1058 | 1.1228 | 1.0891 |
+| `vb2_shift_mv` | 0.047 | 2.75 | | |
+| `vb2_headroom_v` | 0.741 | 0.742 | | |
 
-Q1's rest current is 3.9 % low at typ and still inside `iq1_rest`. Most of it is the replica's current, 3.8 % low against IREF's 0.9 %. The pmos mirrors on PG sit in four rows, each with its own source strap and column to VDD33, and a few millivolts of VDD33 drop between the unit pmos and the replica's mirror set that ratio. One source point for every unit on PG, or a much wider VDD33, would take it out; neither is drawn yet (design review K9). VT now sits 0.15 mV below VB1, where the first layout put it 4.4 mV above.
+Q1's rest current is 3.8 % low at typ and still inside `iq1_rest`. Most of it is the replica's current, 3.8 % low against IREF's 0.9 %. The pmos on PG sit in four rows, each with its own source strap and column to VDD33, so a drop of a few millivolts on VDD33 between the unit pmos and the replica's mirror would set that ratio. We have not measured that drop itself. One source point for every unit on PG, or a much wider VDD33, is not drawn yet (design review K9). VT sits 0.12 mV below VB1, where the first layout put it 4.4 mV above.
