@@ -175,7 +175,7 @@ class Router:
                 found.append((y, [("Metal4", stretched), ("Metal3", pad)], [("Via4", pad), ("Via3", pad)]))
         return found
 
-    def _column(self, net, x, y_pin, y_track, width):
+    def _column(self, x, y_pin, y_track, width):
         half = width / 2
         low, high = min(y_pin, y_track) - VIA_ROW / 2, max(y_pin, y_track) + VIA_ROW / 2
         short = PAD_AREA / width - (high - low)
@@ -183,7 +183,7 @@ class Router:
             low, high = low - short / 2, high + short / 2
         return ((x - half, low), (x + half, high))
 
-    def _try_terminal(self, terminal, y_track, width, prefer_x):
+    def _try_terminal(self, terminal, y_track, prefer_x):
         (px0, _), (px1, _) = terminal.box
         if terminal.metal == "Metal4":
             px0, px1 = px0 - TRACK_REACH, px1 + TRACK_REACH
@@ -219,7 +219,7 @@ class Router:
                                            abs(value - prefer_x)))
         for x in candidates:
             for y_pin, shapes, vias in self.landings(terminal, x, pad):
-                column = self._column(terminal.net, x, y_pin, y_track, pad)
+                column = self._column(x, y_pin, y_track, pad)
                 parts = shapes + [("Metal3", column)]
                 if all(self.obstacles.clear(metal, _snap_box(box), terminal.net) for metal, box in parts):
                     return x, pad, parts, vias, y_pin
@@ -231,7 +231,7 @@ class Router:
         middle = (py0 + py1) / 2
         steps = [step * PITCH for step in range(2, int(reach / PITCH))]
         for y_track in [_grid(middle + sign * step) for step in steps for sign in (1, -1)]:
-            found = self._try_terminal(terminal, y_track, WIDTH, (terminal.box[0][0] + terminal.box[1][0]) / 2)
+            found = self._try_terminal(terminal, y_track, (terminal.box[0][0] + terminal.box[1][0]) / 2)
             if found is None:
                 continue
             x, pad = found[0], found[1]
@@ -278,7 +278,7 @@ class Router:
         for y_track in candidates:
             placed = []
             for terminal in terminals:
-                found = self._try_terminal(terminal, y_track, width, prefer_x)
+                found = self._try_terminal(terminal, y_track, prefer_x)
                 if found is None:
                     blocked[terminal.label] = blocked.get(terminal.label, 0) + 1
                     break

@@ -191,10 +191,6 @@ def _shift(box, dx, dy):
     return ((kit.snap(x0 + dx), kit.snap(y0 + dy)), (kit.snap(x1 + dx), kit.snap(y1 + dy)))
 
 
-def _width(box):
-    return box[1][0] - box[0][0]
-
-
 def _ntap(cell, inner_box, net, rings, group):
     """An ntap ring around INNER_BOX with NWell under all it holds; returns its outer box."""
     inner = _grow(inner_box, NTAP_MIN_MARGIN)
@@ -293,7 +289,7 @@ def _tab(cell, child, at):
 
 
 def _wire(cell, records, at, rings):
-    terminals, pins, tabs = {}, [], {}
+    terminals, pins = {}, []
     group = {name: "capacitors" for name in CAPACITORS}
     for rows, key in ((RESISTORS, "resistors"), (BANDGAP, "bandgap"), (MIRROR, "mirror"), (NMOS, "nmos"),
                       (PMOS, "pmos"), ([list(WELLS)], "wells")):
@@ -301,7 +297,6 @@ def _wire(cell, records, at, rings):
     for name, child, nets in records:
         if name.startswith("C"):
             stack = _tab(cell, child, at[name])
-            tabs[name] = stack
             pins.append(("Metal3", stack, nets[0]))
             terminals.setdefault(nets[0], []).append(router.Terminal(nets[0], "Metal3", stack, label=f"{name}.PLUS"))
             minus = next(pin for pin in child.pins if pin["name"] == "MINUS")

@@ -131,4 +131,4 @@ The rest run outside CI and write their figures to the notes in `doc/`, which na
 
 ## Tests
 
-`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), the measurements of pa_tran (a synthetic waveform and a PAE worked by hand, drifts just past the settling limits, a Pout curve that peaks at 9.4 dBm, the interpolation of the drive levels in both orders, ngspice's own Fourier table, the ammeters against the sources and broken tables) and of the datasheet generator, the collector of pa_tran's currents (on hand-made run folders, and on broken ones) and the current check at those currents (one terminal just past and just under what a drawn level holds, and broken currents files), the structure of the bias generator's netlist, the ring check (gaps of one grid step, contacts that stop, a cut link to the label, devices just inside and outside, the bias generator and its planted fault) and the track router (spacing at and just under the rule, a fenced pin). Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 172 s for 1443 tests (one of them an expected failure, a listed miss) in `.ci/run` on a clean clone held to 2 cores of an 8-core machine (2026-12-24, commit 7faa47a), where the whole `.ci/run` took 2652 s (`doc/pa_tran.md`, Run time).
+`tests/` holds pytest tests of akelay's own code: strap and via sizing and every level of the current check at and just past each limit, hand calculations of the finger split and the terminal resistance, the refusal of bad input, one small good cell of each primitive through the command line, the netlist reader and the series copy, the PCell runner's private folders, the time-step rule and the spectrum code (the latter also against ngspice's `fourier`, and the conduction angle against its `meas`), the conduction-angle equations (against the chapter's printed figures and a sampled pulse) and their bench (ngspice runs at 180, 240 and 360 degrees, a hand-made table, and broken tables and runs), the parsing of the time-step study, the step measurements (against formulas and an ngspice RLC and RC), the bias post script (at and just past each limit, and on ngspice's own tables), the measurements of pa_tran (a synthetic waveform and a PAE worked by hand, drifts just past the settling limits, a Pout curve that peaks at 9.4 dBm, the interpolation of the drive levels in both orders, ngspice's own Fourier table, the ammeters against the sources and broken tables) and of the datasheet generator, the collector of pa_tran's currents (on hand-made run folders, and on broken ones) and the current check at those currents (one terminal just past and just under what a drawn level holds, and broken currents files), the structure of the bias generator's netlist, the ring check (gaps of one grid step, contacts that stop, a cut link to the label, devices just inside and outside, the bias generator and its planted fault) and the track router (spacing at and just under the rule, a fenced pin). Inputs that are data (garbled cell and pin files, pending lists, S tables, netlist and deck fragments) are kept as files in `tests/cases/`, and the tests read them there. The tests point `AKELAY_BUILD` at a temporary folder, so they never write into `build/`. The tests copy the PCells that `make gds` has made (`make test` runs `gds` first), so that each variant is not made again. They can be run alone with `.venv/bin/python -m pytest -q tests`, which took 337 s for 1499 tests (two of them expected failures, listed misses) in `.ci/run` on a clean clone held to 2 cores of an 8-core machine (2026-12-24, commit b299a66), where the whole `.ci/run` took 4454 s. That is over the 60 minutes that CI is allowed, because the bias benches now run on the extraction of `bias_gen` (`doc/bias_gen_layout.md`, Run time).

@@ -34,7 +34,7 @@ Every port is a pin shape and a label on metal in the top cell.
 
 | Port | Metal | Where |
 | --- | --- | --- |
-| VDD33 | Metal4 | left end of the VDD33 track above the pmos rows |
+| VDD33 | Metal4 | left end of the first VDD33 track, in the pmos band |
 | VPA | Metal2 | drain strap of the VB2 follower (MN15) |
 | VT | Metal2 | middle of the source strap of the VT follower (MN11), where its OTA reads it |
 | VB2 | Metal2 | middle of the source strap of the VB2 follower (MN15), where its OTA reads it |
@@ -44,7 +44,7 @@ VPA, VB2 and VT sit on the followers' straps because those straps already carry 
 
 ## Extraction
 
-signoff extracts the block with capacitance only. Magic's resistance extraction puts thousands of resistors of 7 kohm to 1.1 Mohm between pieces of GND that the layout joins by metal and ptap rings, and `bias_start` stops on that netlist (`bias_gen:extraction:rc` in `signoff/pending`). The DC benches run on the RC netlist by hand (`-D bias_parasitics=rc`), and their figures are below.
+signoff extracts the block with capacitance only. Magic's resistance extraction puts more than 2,000 resistors above 5 kohm, up to 1.1 Mohm, between pieces of GND that the layout joins by metal and ptap rings, and `bias_start` stops on that netlist (`bias_gen:extraction:rc` in `signoff/pending`). The DC benches run on the RC netlist by hand (`-D bias_parasitics=rc`), and their figures are below.
 
 The table holds the bias rows on the extraction that signoff simulates, beside the schematic figures of `doc/bias_gen.md`, at typ, ws and bs. The extraction's figures come from `signoff run signoff/pa.toml` in the checkout on 2026-12-24, started at 06:31 UTC on the final layout of this note (22 of 22 spec items and 5 of 5 faults passed, SIGNOFF PASS on the last line). The schematic's come from the run of `doc/bias_gen.md`.
 
@@ -82,3 +82,19 @@ Run by hand on 2026-12-24 with the decks of `signoff sim signoff/pa.toml bias_dc
 | `vb2_headroom_v` | 0.741 | 0.742 | | |
 
 Q1's rest current is 3.8 % low at typ and still inside `iq1_rest`. Most of it is the replica's current, 3.8 % low against IREF's 0.9 %. The pmos on PG sit in four rows, each with its own source strap and column to VDD33, so a drop of a few millivolts on VDD33 between the unit pmos and the replica's mirror would set that ratio. We have not measured that drop itself. One source point for every unit on PG, or a much wider VDD33, is not drawn yet (design review K9). VT sits 0.12 mV below VB1, where the first layout put it 4.4 mV above.
+
+## Crossings outside CI
+
+`bias_start` and `bias_step` ran on the extraction that signoff simulates at the two crossings of `doc/bias_gen.md`, from a scratch configuration that includes `signoff/pa.toml` and adds the two corners (`signoff sim CONFIG BENCH --corner C --samples 0`, 2026-12-24, on the layout before the sense wires were kept apart). Every row is met.
+
+| Figure | Limit | slow-cold | fast-hot, low supply |
+| --- | --- | --- | --- |
+| `iq_settled_pct` | 95 to 105 % | 99.991 | 99.990 |
+| `vb1_overshoot_pct` | 20 % | 11.2 | 11.8 |
+| `vb2_overshoot_pct` | 20 % | 2.1 | 5.2 |
+| `tau_slow_ns` | aim 20 ns | 74.7 | 71.0 |
+
+## Run time
+
+In `.ci/run` on a clean clone of commit b299a66 held to 2 cores, signoff's spec check took 2719 s against 1377 s with the schematic, and the whole run 4454 s, over the 60 minutes that CI is allowed. The bias benches on the extraction took about 50 minutes of one core: 33 runs of `bias_dc` at 36 s, and 3 each of `bias_start` at 240 s, `bias_step` at 322 s and `bias_load` at 36 s (from the run folders' file times, with two runs sharing the two cores). The default solver is several times slower than KLU on the extracted core, and KLU fails here (design review K4).
+
