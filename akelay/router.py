@@ -8,7 +8,7 @@ from . import kit, route
 
 PITCH = 0.6          # of the column and track grid
 WIDTH = 0.3          # least column and track width
-VIA_ROW = kit.VIA_SIZE["Via2"] + 2 * max(kit.VIA_ENCLOSURE["Via2"])
+VIA_ROW = kit.snap(kit.VIA_SIZE["Via2"] + 2 * max(kit.VIA_ENCLOSURE["Via2"]))
 VIA_PITCH = kit.VIA_SIZE["Via2"] + kit.VIA_SPACE["Via2"]
 SPACE = 0.25         # Metal1 to Metal4, narrow lines (M2.e 0.24 included)
 WIDE_SPACE = 0.65    # beside a line wider than 10 um (Mn.f)
@@ -34,6 +34,15 @@ class Obstacles:
     def reserve(self, box, net):
         self.reserved.append((box, net))
 
+    def mark(self):
+        return {metal: len(nets) for metal, nets in self.nets.items()}
+
+    def rename(self, mark, net, name):
+        """Give the shapes of NET added since MARK the net NAME, so that NET keeps its spacing from them."""
+        for metal, count in mark.items():
+            self.nets[metal][count:] = [name if owner == net else owner for owner in self.nets[metal][count:]]
+            self.arrays.pop(metal, None)
+
     def add(self, metal, box, net):
         (x0, y0), (x1, y1) = box
         self.boxes[metal].append((x0, y0, x1, y1))
@@ -55,11 +64,7 @@ class Obstacles:
             return False
         if not len(boxes):
             return True
-        gap_x = np.maximum(boxes[:, 0] - x1, x0 - boxes[:, 2])
-        gap_y = np.maximum(boxes[:, 1] - y1, y0 - boxes[:, 3])
-        widest = np.maximum(np.minimum(boxes[:, 2] - boxes[:, 0], boxes[:, 3] - boxes[:, 1]),
-                            min(x1 - x0, y1 - y0))
-        space = np.where(widest > 10.0, WIDE_SPACE, SPACE)
+        gap_x, gap_y, space = _gaps(boxes, box)
         near = (gap_x < space - 1e-9) & (gap_y < space - 1e-9)
         own = nets == net if net is not None else np.zeros(len(nets), dtype=bool)
         return not np.any(near & ~own)
@@ -70,9 +75,8 @@ class Obstacles:
         if not len(boxes) or net is None:
             return []
         (x0, y0), (x1, y1) = box
-        gap_x = np.maximum(boxes[:, 0] - x1, x0 - boxes[:, 2])
-        gap_y = np.maximum(boxes[:, 1] - y1, y0 - boxes[:, 3])
-        near = (gap_x < SPACE - 1e-9) & (gap_y < SPACE - 1e-9) & ((gap_x > 1e-9) | (gap_y > 1e-9))
+        gap_x, gap_y, space = _gaps(boxes, box)
+        near = (gap_x < space - 1e-9) & (gap_y < space - 1e-9) & ((gap_x > 1e-9) | (gap_y > 1e-9))
         fillers = []
         for index in np.where(near & (nets == net))[0]:
             bx0, by0, bx1, by1 = boxes[index]
@@ -81,6 +85,15 @@ class Obstacles:
             if fx1 - fx0 > 1e-9 and fy1 - fy0 > 1e-9:
                 fillers.append(((fx0, fy0), (fx1, fy1)))
         return fillers
+
+
+def _gaps(boxes, box):
+    """Gaps along x and y from BOX to each of BOXES, and the spacing that each pair needs."""
+    (x0, y0), (x1, y1) = box
+    gap_x = np.maximum(boxes[:, 0] - x1, x0 - boxes[:, 2])
+    gap_y = np.maximum(boxes[:, 1] - y1, y0 - boxes[:, 3])
+    widest = np.maximum(np.minimum(boxes[:, 2] - boxes[:, 0], boxes[:, 3] - boxes[:, 1]), min(x1 - x0, y1 - y0))
+    return gap_x, gap_y, np.where(widest > 10.0, WIDE_SPACE, SPACE)
 
 
 def obstacles_from(layout, pins):
@@ -106,7 +119,7 @@ class Terminal:
     """One pin of a net: METAL, BOX, and the DC current that its landing carries."""
 
     def __init__(self, net, metal, box, current_ma=0.0, label=""):
-        if metal not in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        if metal not in ROUTED:
             raise RouteError(f"{label or net}: a pin on {metal} is not routed")
         self.net, self.metal, self.box, self.current_ma, self.label = net, metal, box, current_ma, label
         self.vias = route.vias_needed(current_ma, "Via2") if current_ma > 0 else 1
@@ -287,7 +300,6 @@ class Router:
                 for metal, box in found[2]:
                     self.obstacles.add(metal, _snap_box(box), net)
             else:
-                xs = [x for x, *_ in placed]
                 half = width / 2
                 track = ((min(x - pad / 2 for x, pad, *_ in placed), y_track - half),
                          (max(x + pad / 2 for x, pad, *_ in placed), y_track + half))

@@ -81,3 +81,21 @@ def test_pin_with_no_way_out_is_named():
 def test_pin_on_a_top_metal_is_refused():
     with pytest.raises(router.RouteError, match="TopMetal1"):
         router.Terminal("A", "TopMetal1", ((0.0, 0.0), (5.0, 5.0)), label="plate")
+
+
+def test_gap_to_own_net_beside_wide_metal_is_closed():
+    shapes = router.Obstacles()
+    shapes.add("Metal4", ((0.0, 0.0), (12.0, 12.0)), "A")
+    near = ((12.4, 0.0), (12.7, 5.0))
+    assert shapes.clear("Metal4", near, "A")
+    assert shapes.gaps("Metal4", near, "A") == [((12.0, 0.0), (12.4, 5.0))]
+    assert shapes.gaps("Metal4", ((12.0 + router.WIDE_SPACE, 0.0), (12.3 + router.WIDE_SPACE, 5.0)), "A") == []
+
+
+def test_renamed_shapes_keep_their_space_from_the_net():
+    shapes = router.Obstacles()
+    mark = shapes.mark()
+    shapes.add("Metal3", ((0.0, 0.0), (0.3, 5.0)), "A")
+    shapes.rename(mark, "A", "A sense")
+    assert not shapes.clear("Metal3", ((0.4, 0.0), (0.7, 5.0)), "A")
+    assert shapes.clear("Metal3", ((0.4, 0.0), (0.7, 5.0)), "A sense")

@@ -347,13 +347,10 @@ def _wire(cell, records, at, rings):
             rest = ((ox0, oy0), (kit.snap(ox0 + third - KELVIN_GAP), oy1))
         else:
             rest = ((kit.snap(ox1 - third + KELVIN_GAP), oy0), (ox1, oy1))
-        before = {metal: len(obstacles.nets[metal]) for metal in obstacles.nets}
+        mark = obstacles.mark()
         wiring.route(net, [router.Terminal(net, out.metal, read, label=f"{output} sense"), gate])
         # the rest of the net keeps its spacing from the sense wire, which must not carry its current
-        for metal, count in before.items():
-            obstacles.nets[metal][count:] = [f"{net} sense" if owner == net else owner
-                                             for owner in obstacles.nets[metal][count:]]
-            obstacles.arrays.pop(metal, None)
+        obstacles.rename(mark, net, f"{net} sense")
         members.remove(gate)
         members[members.index(out)] = router.Terminal(net, out.metal, rest, out.current_ma, label=output)
 
